@@ -1,0 +1,16 @@
+# Test cases
+
+The raw files here were written by ngspice 45 from the decks beside them, and the tests read them as stored. Each deck is run in its own folder with `ngspice -b DECK`, which rewrites its outputs in place.
+
+| Deck | Files | Used for |
+|---|---|---|
+| divider.sp | divider_dc_ascii.raw, divider_dc_binary.raw | the same DC sweep in both formats, with a voltage vector (`v(q)`) and an expression (`qb`) |
+| divider.sp | divider_tran_binary.raw | a transient plot, whose scale is `time` |
+| divider.sp | divider_ac_ascii.raw | a complex plot, which the reader rejects |
+| divider.sp | divider_two_plots.raw | two DC plots appended to one binary file |
+| bench_run/snm_fixture.sp | bench_run/noise_*_q1.raw, bench_run/noise_*_q0.raw, bench_run/butterfly_hold.raw, bench_run/butterfly_read.raw | the snm post script, as a run folder |
+| bench_run/write_fixture.sp | bench_run/write_wbl.raw, bench_run/write_wblb.raw | the write post script, as a run folder |
+
+The divider feeds `q = 0.75 vin` and `qb = 0.25 vin`, so the tests check exact values.
+
+The bench_run decks use behavioural inverters instead of the PDK devices, so the files stay small and the answers can be worked out independently. Their inverters follow vdd / (1 + exp(k (vin - threshold))) at vdd = 1.2 V. The noise flip point of such a cell must land within one 10 mV step below its largest butterfly square, and the write margin of write_fixture.sp is tracked again in Python by the write bench test. Broken inputs (truncated, garbled, missing) are made by the tests themselves in a temporary folder.
