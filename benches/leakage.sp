@@ -1,0 +1,76 @@
+tac8t standby leakage, one stored state
+
+* CONTROL LOGIC
+* The control draws no current through d_cosim, so its standard cells
+* are not part of this figure until the synthesised netlist replaces it.
+.model tac8t_ctrl_sim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/tac8t_ctrl"] delay={ctrl_latch_delay})
+
+.include cells/tac8t_wires.spice
+.include cells/tac8t_column.spice
+.include cells/tac8t_macro.spice
+
+.csparam vsup={vdd}
+
+* STORED STATE
+* tac8t.leakage_bench runs this deck once for all ones and once for all
+* zeros, in two ngspice runs, because a reset would leave d_cosim
+* without its simulator.
+.param fill=1
+
+* STANDBY: MEN LOW, CLK HELD LOW
+vdd vdd 0 {vdd}
+vclk clk_s 0 0
+rclk clk_s clk 50
+vmen men_s 0 0
+rmen men_s men 50
+vwen wen_s 0 0
+rwen wen_s wen 50
+vrst rst_s 0 {vdd}
+rrst rst_s rst_n 50
+vaddr addr 0 0
+vdin din 0 0
+
+xmacro clk men wen rst_n addr addr addr addr
++ din din din din din din din din din din din din din din din din
++ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 tac8t_macro
+
+cq15 q15 0 10f
+cq14 q14 0 10f
+cq13 q13 0 10f
+cq12 q12 0 10f
+cq11 q11 0 10f
+cq10 q10 0 10f
+cq9 q9 0 10f
+cq8 q8 0 10f
+cq7 q7 0 10f
+cq6 q6 0 10f
+cq5 q5 0 10f
+cq4 q4 0 10f
+cq3 q3 0 10f
+cq2 q2 0 10f
+cq1 q1 0 10f
+cq0 q0 0 10f
+
+.include benches/inc/ic_fill.inc
+.save i(vdd) v(xmacro.rbl0)
+.include benches/inc/save_cells.inc
+.option klu xtrtol=7
+
+* The internal nodes of off stacks settle through leakage alone, which
+* takes microseconds, so the current is averaged over the last 2 us of
+* a 6 us hold.
+.tran 10n 6u
+
+.control
+set num_threads=1
+run
+meas tran standby avg i(vdd) from=4u to=6u
+meas tran rbl_high max v(xmacro.rbl0) from=4u to=6u
+let per_bit_na = -standby*1e9/256
+let rbl_mv = rbl_high*1000
+echo "per_bit_na = $&per_bit_na"
+echo "rbl_mv = $&rbl_mv"
+.endc
+
+.include benches/inc/unresolved.inc
+.end

@@ -1,0 +1,163 @@
+tac8t read: access, RBL margin, DOUT delay, keeper and stack currents
+
+* CONTROL LOGIC
+.model tac8t_ctrl_sim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/tac8t_ctrl"] delay={ctrl_latch_delay})
+
+.include cells/tac8t_wires.spice
+.include cells/tac8t_column.spice
+.include cells/tac8t_macro.spice
+
+.csparam vsup={vdd}
+.param tclk=25n
+
+* SUPPLY AND PINS
+* Word 15 holds 0x8000 and every other word 0x7FFF, so column 15 reads a
+* 1 with no help from its neighbours and columns 0 to 14 hold a 0
+* against fifteen leaking cells.
+vdd vdd 0 {vdd}
+vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p {tclk/2-100p} {tclk})
+rclk clk_s clk 50
+vmen men_s 0 {vdd}
+rmen men_s men 50
+vwen wen_s 0 0
+rwen wen_s wen 50
+vrst rst_s 0 {vdd}
+rrst rst_s rst_n 50
+va3 a3 0 {vdd}
+va2 a2 0 {vdd}
+va1 a1 0 {vdd}
+va0 a0 0 {vdd}
+vdin din 0 0
+
+xmacro clk men wen rst_n a3 a2 a1 a0
++ din din din din din din din din din din din din din din din din
++ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 tac8t_macro
+
+cq15 q15 0 10f
+cq14 q14 0 10f
+cq13 q13 0 10f
+cq12 q12 0 10f
+cq11 q11 0 10f
+cq10 q10 0 10f
+cq9 q9 0 10f
+cq8 q8 0 10f
+cq7 q7 0 10f
+cq6 q6 0 10f
+cq5 q5 0 10f
+cq4 q4 0 10f
+cq3 q3 0 10f
+cq2 q2 0 10f
+cq1 q1 0 10f
+cq0 q0 0 10f
+
+.include benches/inc/ic_read.inc
+
+* DEVICE CURRENTS
+* Stack and keeper meet at RBL = 0.65 VDD with the keeper fully on, the
+* point where the stack must overcome it. Fifteen unselected stacks
+* holding a 1 leak into a precharged RBL.
+vstk stk 0 {0.65*vdd}
+xstk stk vdd vdd 0 tac8t_read_port
+vkeep kp 0 {0.65*vdd}
+xkeep kp 0 vdd tac8t_keeper
+vleak lk 0 {vdd}
+xleak0 lk 0 vdd 0 tac8t_read_port
+xleak1 lk 0 vdd 0 tac8t_read_port
+xleak2 lk 0 vdd 0 tac8t_read_port
+xleak3 lk 0 vdd 0 tac8t_read_port
+xleak4 lk 0 vdd 0 tac8t_read_port
+xleak5 lk 0 vdd 0 tac8t_read_port
+xleak6 lk 0 vdd 0 tac8t_read_port
+xleak7 lk 0 vdd 0 tac8t_read_port
+xleak8 lk 0 vdd 0 tac8t_read_port
+xleak9 lk 0 vdd 0 tac8t_read_port
+xleak10 lk 0 vdd 0 tac8t_read_port
+xleak11 lk 0 vdd 0 tac8t_read_port
+xleak12 lk 0 vdd 0 tac8t_read_port
+xleak13 lk 0 vdd 0 tac8t_read_port
+xleak14 lk 0 vdd 0 tac8t_read_port
+
+* SENSE TRIP POINT
+vtrip tin 0 pwl(0 0 57n {vdd})
+xtrip tin tout vdd 0 tac8t_sense
+
+.save v(clk) v(q15) v(q0) v(xmacro.open) v(xmacro.sen) v(xmacro.rwl15) v(xmacro.xcol15.sout)
+.save v(xmacro.rbl0) v(xmacro.rbl1) v(xmacro.rbl2) v(xmacro.rbl3) v(xmacro.rbl4) v(xmacro.rbl5)
+.save v(xmacro.rbl6) v(xmacro.rbl7) v(xmacro.rbl8) v(xmacro.rbl9) v(xmacro.rbl10) v(xmacro.rbl11)
+.save v(xmacro.rbl12) v(xmacro.rbl13) v(xmacro.rbl14) v(xmacro.rbl15)
+.save i(vstk) i(vkeep) i(vleak) v(tin) v(tout)
+.include benches/inc/save_cells.inc
+
+.option klu xtrtol=7
+.tran 0.5n 57n
+
+.control
+set num_threads=1
+run
+
+* DELAYS
+let half = vsup/2
+meas tran t_access trig v(clk) val=half rise=1 targ v(xmacro.xcol15.sout) val=half rise=1 td=5n
+meas tran t_open trig v(clk) val=half rise=1 targ v(xmacro.open) val=half fall=1
+meas tran t_dout trig v(clk) val=half fall=1 targ v(q15) val=half rise=1
+meas tran t_rwl trig v(clk) val=half rise=1 targ v(xmacro.rwl15) val=half rise=1
+meas tran dout_low min v(q15) from=20n to=55n
+meas tran dout0_high max v(q0) from=5n to=55n
+let access_ns = t_access*1e9
+let open_delay_ns = t_open*1e9
+let dout_delay_ns = t_dout*1e9
+let rwl_delay_ns = t_rwl*1e9
+let dout_dip_mv = (vsup - dout_low)*1000
+let dout0_bump_mv = dout0_high*1000
+echo "access_ns = $&access_ns"
+echo "open_delay_ns = $&open_delay_ns"
+echo "rwl_delay_ns = $&rwl_delay_ns"
+echo "dout_delay_ns = $&dout_delay_ns"
+echo "dout_dip_mv = $&dout_dip_mv"
+echo "dout0_bump_mv = $&dout0_bump_mv"
+
+* CURRENTS
+let stack_ua = -i(vstk)[0]*1e6
+let keeper_ua = i(vkeep)[0]*1e6
+let leak15_na = -i(vleak)[0]*1e9
+let keeper_stack_pct = 100*keeper_ua/stack_ua
+let keeper_leak_ratio = keeper_ua*1000/leak15_na
+echo "stack_ua = $&stack_ua"
+echo "keeper_ua = $&keeper_ua"
+echo "leak15_na = $&leak15_na"
+echo "keeper_stack_pct = $&keeper_stack_pct"
+echo "keeper_leak_ratio = $&keeper_leak_ratio"
+
+* WAVEFORMS OF THE READ OF A 1, for the datasheet plot
+let clk = v(clk)
+let rwl15 = v(xmacro.rwl15)
+let rbl15 = v(xmacro.rbl15)
+let sout15 = v(xmacro.xcol15.sout)
+let dout15 = v(q15)
+write read_wave.raw clk rwl15 rbl15 sout15 dout15
+
+* RAW DATA FOR THE RBL MARGIN
+let sen = v(xmacro.sen)
+let rbl0 = v(xmacro.rbl0)
+let rbl1 = v(xmacro.rbl1)
+let rbl2 = v(xmacro.rbl2)
+let rbl3 = v(xmacro.rbl3)
+let rbl4 = v(xmacro.rbl4)
+let rbl5 = v(xmacro.rbl5)
+let rbl6 = v(xmacro.rbl6)
+let rbl7 = v(xmacro.rbl7)
+let rbl8 = v(xmacro.rbl8)
+let rbl9 = v(xmacro.rbl9)
+let rbl10 = v(xmacro.rbl10)
+let rbl11 = v(xmacro.rbl11)
+let rbl12 = v(xmacro.rbl12)
+let rbl13 = v(xmacro.rbl13)
+let rbl14 = v(xmacro.rbl14)
+write rbl_hold.raw sen rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14
+let vin = v(tin)
+let out = v(tout)
+write sense_trip.raw vin out
+.endc
+
+.include benches/inc/unresolved.inc
+.end

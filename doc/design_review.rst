@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and hand calculation, and the
+findings below were fixed in the plan. This table keeps each finding with the run that now
+covers it. A finding whose part is not built yet says so, and its part stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Control latches reopen at the falling edge while WWL[4] is still on at ss, so word 4
+       takes word 5's data.
+     - Serious
+     - OPEN rises only after the far-end wordline replica is low and WD_EN is off. The latches
+       are transparent only while OPEN is high.
+     - Macro bench, inputs changing 0.3 ns after each rising edge, and its figure
+       ``macro.wwl_at_wbl_move_mv`` (far-end WWL where the restored WBL passes 0.2 VDD).
+   * - R2
+     - Write margin at sf -40 C and 1.0 V near 190 mV with PU at 0.15/0.20.
+     - Serious
+     - PU at 0.15/0.30, write target set at sf -40 C.
+     - Row write_margin at sf and fs, -40 C and 125 C, 1.0 V (300 mV worst at sf -40 C).
+   * - R3
+     - A precharged RBL leaks through RA in standby, about 2.5 nA a bit at ff 1.32 V 27 C.
+     - Serious
+     - RBL is clamped to VSS while the latched MEN is low and precharged only in the low phase
+       before an enabled cycle.
+     - Leakage bench, worse of all ones and all zeros (rows leakage and leakage_hot), and
+       the RBL level it prints.
+   * - R4
+     - Bridge defaults (1 ns delays, 1.0 V high level) decide the clock-edge races.
+     - Moderate
+     - Every bridge delay and edge is set from the kit's latch delay at each supply, dac
+       bridges drive transistor buffers on VDD, adc thresholds are 0.3 and 0.7 VDD.
+     - ``tests/test_ctrl_cosim.py`` at tt and ss, and the function rows. The setup and hold
+       sweep around both edges is not run yet.
+   * - R5
+     - The control is timed at 1.08 V, above the 1.0 V floor.
+     - Moderate
+     - An extra slow-corner derate from a kit cell chain at 1.0 V.
+     - Not built yet (flow).
+   * - R6
+     - The leakage row left out the control logic.
+     - Moderate
+     - The leakage bench takes the synthesised control once the flow exists.
+     - Not built yet. The leakage bench says that d_cosim draws no current.
+   * - R7
+     - Cells and latches starting at their trip point.
+     - Moderate
+     - Every bench sets each cell and latch with .ic and counts unresolved cells.
+     - ``unresolved_cells`` in the snm, write, read, leakage, power and macro benches.
+   * - R8
+     - An asynchronous reset in the middle of a write leaves a half-written word.
+     - Moderate
+     - RST_N acts at the MEN latch input, so it takes effect in the next low phase.
+     - ``tests/test_ctrl_cosim.py`` (reset with OPEN low and high). The macro bench asserts
+       RST_N in idle and read cycles. Reset in a write phase and the Icarus reset test are
+       not built yet.
+   * - R9
+     - WBL precharge overlapped the end of a write.
+     - Moderate
+     - The WBL precharge turns on only after the far-end wordline replica is low.
+     - ``macro.wwl_at_wbl_move_mv``. The write bench's PRE_W_N measure is not built yet.
+   * - R10
+     - The planted logic fault sat in a transistor block.
+     - Moderate
+     - The logic fault is planted in the control RTL.
+     - Not built yet (logic bench and faults).
+   * - R11
+     - The macro run's CPU time.
+     - Moderate
+     - 0.5 ns step limit, only the needed nodes saved.
+     - CPU time of the macro runs, in ``doc/design_notes.md``.
+   * - R12
+     - DOUT dipped on every read of a 1.
+     - Minor
+     - DOUT is a master-slave register updated at the falling edge of a read.
+     - ``read.dout_dip_mv`` over two reads of the same word.
+   * - R13
+     - The keeper window was stated at tracking corners.
+     - Minor
+     - Window stated at sf -40 C and at fs and ff 125 C.
+     - ``read.keeper_stack_pct`` and ``read.keeper_leak_ratio`` at every corner of the read
+       rows.
+   * - R14
+     - Read access and RBL margin signed off on the schematic column.
+     - Serious
+     - The drawn column comes with its own analog configuration and its layout key.
+     - Not built yet. ``tac8t_column_extracted`` stands in the pending list, and the README
+       marks both read figures schematic.
+   * - R15
+     - The hold race simulated without the routed clock tree.
+     - Serious
+     - OPEN's bridge carries the tree estimate (0.3 ns at 1.0 V, 0.15 ns at 1.2 V and
+       above), the pins their shortest path, and OPEN is taken from the CLK pin by a single
+       gate.
+     - Macro bench at every corner. The flow's hold check is not built yet.
+   * - R16
+     - A read straight after reset release returns 1 for a stored 0.
+     - Serious
+     - RST_N is synchronous and shares MEN's setup time. The RBL precharge restores from VSS
+       in under 0.5 ns.
+     - ``macro.wake_wrong_bits``, reads of 0x0000 right after RST_N release and after MEN
+       rises from idle, each 2 ns before the edge.
+   * - R17
+     - The flow's hold check cancels OPEN's source latency.
+     - Serious
+     - Minimum input delay referred to OPEN with -source_latency_included.
+     - Not built yet (flow).
+   * - R18
+     - The reads after reset and idle gated nothing.
+     - Serious
+     - ``macro.wake_wrong_bits`` with the project's own row wake_read.
+     - Row wake_read in ``signoff/tac8t.toml``.
+   * - R19
+     - A 1 ns setup did not cover the RBL restore chain.
+     - Serious
+     - MEN and RST_N setup aimed at 2 ns, and their bridges carry their longest path.
+     - Row wake_read.
+   * - R20
+     - Nothing made signoff use the drawn column.
+     - Serious
+     - A layout fault that only the extracted column can fail.
+     - Not built yet (layout).
+   * - R21
+     - The layout key breaks probes through tac8t_macro.
+     - Serious
+     - Benches probe the extracted names once the column is drawn.
+     - Not built yet (layout).

@@ -1,0 +1,74 @@
+"""Standby leakage, the worse of all ones and all zeros, as a signoff command bench."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from .printed import FigureError, read_figures, require
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "leakage.sp"
+STATES = {"ones": 1, "zeros": 0}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def spiceinit() -> str:
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        if not (osdi / name).is_file():
+            raise BenchError(f"no {osdi / name}")
+        lines.append(f"osdi {osdi / name}")
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    return "\n".join(lines) + "\n"
+
+
+def deck(fill: int) -> str:
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    title, body = DECK.read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
+    body = body.replace(".param fill=1", f".param fill={fill}")
+    return f"{title}\n{header}\n.include {netlist}\n{body}"
+
+
+def run_state(name: str, fill: int, folder: Path) -> dict[str, float]:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "run.sp").write_text(deck(fill))
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    text = (folder / "run.log").read_text()
+    broken = [line for line in text.splitlines()
+              if line.startswith("Error") or "mismatched XSPICE" in line or "error:" in line]
+    if status != 0 or broken:
+        raise BenchError(f"{name}: ngspice failed in {folder} ({broken[:1] or status})")
+    figures = read_figures(text)
+    return require(figures, ["per_bit_na", "rbl_mv", "unresolved_cells"])
+
+
+def main() -> int:
+    try:
+        for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
+            if key not in os.environ:
+                raise BenchError(f"{key} is not set")
+        top = Path(os.environ["SIGNOFF_DIR"])
+        results = {name: run_state(name, fill, top / name) for name, fill in STATES.items()}
+    except (BenchError, FigureError, OSError) as error:
+        print(f"leakage_bench: {error}", file=sys.stderr)
+        return 1
+
+    for name, figures in results.items():
+        print(f"{name}_na = {figures['per_bit_na']:.4f}")
+        print(f"rbl_{name}_mv = {figures['rbl_mv']:.3f}")
+    print(f"per_bit_na = {max(f['per_bit_na'] for f in results.values()):.4f}")
+    print(f"unresolved_cells = {sum(int(f['unresolved_cells']) for f in results.values())}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

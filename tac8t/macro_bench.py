@@ -1,0 +1,82 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .rawfile import RawFileError, read_raw, run_folder
+from .snm import MeasurementError
+
+BITS = 16
+EXPECTED = Path(__file__).resolve().parent.parent / "benches" / "inc" / "macro_expected.txt"
+
+
+def read_expected(path=EXPECTED):
+    """Sample times (s), kinds and expected words of the bench's reads."""
+    reads = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            raise MeasurementError(f"{path}:{number}: expected 'time kind word', got {line!r}")
+        reads.append((float(fields[0]) * 1e-9, fields[1], int(fields[2], 16)))
+    if not reads:
+        raise MeasurementError(f"{path}: no reads listed")
+    return reads
+
+
+def sampled_word(time, dout, at, vdd):
+    """DOUT at one instant, each bit decided against 0.3 and 0.7 VDD.
+
+    Returns the word and a mask of the bits that lay between the two
+    thresholds, which count as wrong whatever was expected.
+    """
+    if at < time[0] or at > time[-1]:
+        raise MeasurementError(f"sample at {at * 1e9:.1f} ns lies outside the record")
+    word = 0
+    undecided = 0
+    for bit in range(BITS):
+        level = float(np.interp(at, time, dout[bit]))
+        if level > 0.7 * vdd:
+            word |= 1 << bit
+        elif level >= 0.3 * vdd:
+            undecided |= 1 << bit
+    return word, undecided
+
+
+def score(time, dout, vdd, reads):
+    """Correct bits of the checkerboard reads, and wrong bits of the wake reads."""
+    correct = 0
+    wake_wrong = 0
+    for at, kind, expect in reads:
+        word, undecided = sampled_word(time, dout, at, vdd)
+        wrong = bin(((word ^ expect) | undecided) & 0xFFFF).count("1")
+        if kind == "checker":
+            correct += BITS - wrong
+        elif kind == "wake":
+            wake_wrong += wrong
+        else:
+            raise MeasurementError(f"unknown read kind {kind!r}")
+    return correct, wake_wrong
+
+
+def main(argv: list[str]) -> int:
+    try:
+        folder = run_folder(argv)
+        raw = read_raw(os.path.join(folder, "dout.raw"))
+        time = raw.scale
+        clock = raw["clk"]
+        vdd = float(clock.max())
+        dout = [raw[f"v(q{bit})"] for bit in range(BITS)]
+        correct, wake_wrong = score(time, dout, vdd, read_expected())
+    except (RawFileError, MeasurementError, KeyError, OSError) as error:
+        print(f"macro_bench: {error}", file=sys.stderr)
+        return 1
+    print(f"correct_bits = {correct}")
+    print(f"wake_wrong_bits = {wake_wrong}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

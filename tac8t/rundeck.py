@@ -1,0 +1,125 @@
+"""Runs one bench deck at one corner outside signoff, for make targets."""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+
+# leaf blocks, in the order signoff includes them; the levels are
+# included by the decks themselves
+LEAVES = (
+    "tac8t_cell", "tac8t_precharge", "tac8t_write_driver", "tac8t_sense",
+    "tac8t_out_reg", "tac8t_predecoder", "tac8t_row_driver", "tac8t_timing",
+    "tac8t_ctrl_io",
+)
+
+# post scripts of the benches that have one
+POST = {
+    "snm": "tac8t.snm_bench",
+    "write": "tac8t.write_bench",
+    "read": "tac8t.read_bench",
+    "macro": "tac8t.macro_bench",
+}
+
+
+class SetupError(RuntimeError):
+    pass
+
+
+def kit_models() -> Path:
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SetupError("PDK_ROOT is not set; it must point at the folder holding ihp-sg13g2")
+    models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (models / "models" / "cornerMOSlv.lib").is_file():
+        raise SetupError(f"the IHP SG13G2 kit is not installed under {pdk_root} "
+                         f"(no {models / 'models' / 'cornerMOSlv.lib'})")
+    return models
+
+
+def header(models: Path, corner: str, vdd: float, temp: float) -> str:
+    if corner not in CORNERS:
+        raise SetupError(f"unknown corner {corner!r}; use one of {', '.join(CORNERS)}")
+    process = corner.split("_")[1]
+    lib = models / "models"
+    lines = [
+        f"* run at {process}, {vdd} V, {temp} C",
+        f".lib {lib / 'cornerMOSlv.lib'} {corner}",
+        f".lib {lib / 'cornerMOShv.lib'} {corner}",
+        f".lib {lib / 'cornerRES.lib'} res_typ",
+        f".lib {lib / 'cornerCAP.lib'} cap_typ",
+        f".lib {lib / 'cornerHBT.lib'} hbt_typ",
+        f".lib {lib / 'cornerDIO.lib'} dio_{process}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        ".option method=gear",
+    ]
+    for leaf in LEAVES:
+        lines.append(f".include {ROOT / 'cells' / (leaf + '.spice')}")
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(models: Path) -> str:
+    osdi = models / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        lines.append(f"osdi {osdi / name}")
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    return "\n".join(lines) + "\n"
+
+
+def run(bench: str, corner: str, vdd: float, temp: float, folder: Path) -> int:
+    deck = ROOT / "benches" / f"{bench}.sp"
+    if not deck.is_file():
+        raise SetupError(f"no bench deck {deck}")
+    if not (ROOT / "build" / "rtl" / "tac8t_ctrl").is_file():
+        raise SetupError("the control is not built; run 'make ctrl' first")
+    models = kit_models()
+
+    # the title line stays first, the corner follows it
+    title, body = deck.read_text().split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(models))
+    (folder / "run.sp").write_text(title + "\n" + header(models, corner, vdd, temp) + body)
+
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    text = (folder / "run.log").read_text()
+    figures = [line for line in text.splitlines()
+               if " = " in line and not line.startswith(("Error", "Warning"))
+               and "targ=" not in line and "at=" not in line and "from=" not in line]
+    print("\n".join(figures))
+    errors = [line for line in text.splitlines() if line.startswith("Error") or "error:" in line]
+    if status != 0 or errors:
+        print(f"{bench}: ngspice failed, see {folder / 'run.log'}", file=sys.stderr)
+        return 1
+
+    if bench in POST:
+        return subprocess.run([sys.executable, "-m", POST[bench], str(folder)], cwd=ROOT).returncode
+    return 0
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench")
+    parser.add_argument("--corner", default="mos_tt")
+    parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--folder", type=Path)
+    args = parser.parse_args(argv)
+    folder = args.folder or ROOT / "build" / "run" / f"{args.bench}_{args.corner}_{args.vdd}_{args.temp}"
+    try:
+        return run(args.bench, args.corner, args.vdd, args.temp, folder)
+    except SetupError as error:
+        print(f"rundeck: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
