@@ -18,21 +18,24 @@ def cell(j, k):
     return f"xmacro.xcol{j}.xcell{k}"
 
 
-def initial_state(words, rbl_high):
+def periphery_state():
+    """Output registers holding a 0, bitlines at their standby level."""
     lines = []
+    for j in range(BITS):
+        column = f"xmacro.xcol{j}"
+        lines.append(f".ic v({column}.xout.m)=0 v({column}.xout.s)={{vdd}} v(q{j})=0")
+        lines.append(f".ic v(xmacro.rbl{j})=0 v(xmacro.wbl{j})={{vdd}} v(xmacro.wblb{j})={{vdd}}")
+    return lines
+
+
+def initial_state(words):
+    lines = [NOTE]
     for k, word in enumerate(words):
         for j in range(BITS):
             one = (word >> j) & 1
             q, qb = ("{vdd}", "0") if one else ("0", "{vdd}")
             lines.append(f".ic v({cell(j, k)}.q)={q} v({cell(j, k)}.qb)={qb}")
-
-    # output registers hold a 0, bitlines at their standby level
-    rbl = "{vdd}" if rbl_high else "0"
-    for j in range(BITS):
-        column = f"xmacro.xcol{j}"
-        lines.append(f".ic v({column}.xout.m)=0 v({column}.xout.s)={{vdd}} v(q{j})=0")
-        lines.append(f".ic v(xmacro.rbl{j})={rbl} v(xmacro.wbl{j})={{vdd}} v(xmacro.wblb{j})={{vdd}}")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + periphery_state()) + "\n"
 
 
 def initial_fill():
@@ -41,10 +44,7 @@ def initial_fill():
     for k in range(ROWS):
         for j in range(BITS):
             lines.append(f".ic v({cell(j, k)}.q)={{fill*vdd}} v({cell(j, k)}.qb)={{(1-fill)*vdd}}")
-    for j in range(BITS):
-        lines.append(f".ic v(xmacro.xcol{j}.xout.m)=0 v(xmacro.xcol{j}.xout.s)={{vdd}} v(q{j})=0")
-        lines.append(f".ic v(xmacro.rbl{j})=0 v(xmacro.wbl{j})={{vdd}} v(xmacro.wblb{j})={{vdd}}")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + periphery_state()) + "\n"
 
 
 def save_cells():
@@ -78,6 +78,6 @@ if __name__ == "__main__":
     INC.mkdir(exist_ok=True)
     (INC / "save_cells.inc").write_text(save_cells())
     (INC / "unresolved.inc").write_text(UNRESOLVED)
-    (INC / "ic_read.inc").write_text(NOTE + initial_state(PATTERNS["read"], True))
-    (INC / "ic_zeros.inc").write_text(NOTE + initial_state(PATTERNS["zeros"], False))
+    (INC / "ic_read.inc").write_text(initial_state(PATTERNS["read"]))
+    (INC / "ic_zeros.inc").write_text(initial_state(PATTERNS["zeros"]))
     (INC / "ic_fill.inc").write_text(initial_fill())

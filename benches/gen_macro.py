@@ -31,11 +31,16 @@ def cycles():
     for word in range(WORDS):
         sequence.append(dict(op="read", addr=word, expect=checkerboard(word) ^ 0xFFFF, kind="checker"))
 
-    # reads of a stored 0x0000 straight after reset release and after idle
+    # reads of a stored 0x0000 straight after reset release and after idle,
+    # each behind a read of 0xFFFF, so that a read that never happens
+    # leaves ones on DOUT and counts as wrong
     sequence.append(dict(op="write", addr=0, data=0x0000))
+    sequence.append(dict(op="write", addr=1, data=0xFFFF))
+    sequence.append(dict(op="read", addr=1, expect=0xFFFF, kind="wake"))
     sequence.append(dict(op="read", addr=0, rst_n=0))
     sequence.append(dict(op="read", addr=0, rst_n=0))
     sequence.append(dict(op="read", addr=0, expect=0x0000, kind="wake", rst_release=True))
+    sequence.append(dict(op="read", addr=1, expect=0xFFFF, kind="wake"))
     sequence.append(dict(op="idle", addr=0))
     sequence.append(dict(op="idle", addr=0))
     sequence.append(dict(op="read", addr=0, expect=0x0000, kind="wake", men_rise=True))
@@ -53,12 +58,28 @@ def power_cycles():
 
 
 def write_cycles():
-    """Word 15 written with ones over zeros, then back to zeros."""
+    """Word 15 written with ones over zeros, then back to zeros.
+
+    Each write is given twice, so that the write time stands even where
+    the hold race lets a cycle take the next cycle's inputs.
+    """
     return [
         dict(op="write", addr=15, data=0xFFFF),
+        dict(op="write", addr=15, data=0xFFFF),
+        dict(op="write", addr=15, data=0x0000),
         dict(op="write", addr=15, data=0x0000),
         dict(op="idle", addr=15),
     ]
+
+
+def read_cycles():
+    """Two reads of word 15, whose cells are set by .ic in the read bench."""
+    return [dict(op="read", addr=15), dict(op="read", addr=15)]
+
+
+def standby_cycles():
+    """MEN low throughout; the leakage bench holds CLK low."""
+    return [dict(op="idle", addr=0)]
 
 
 def levels(cycle):
@@ -120,3 +141,16 @@ if __name__ == "__main__":
     (INC / "macro_expected.txt").write_text(expected(sequence))
     (INC / "power_stimulus.inc").write_text(stimulus(power_cycles()))
     (INC / "write_stimulus.inc").write_text(stimulus(write_cycles()))
+    (INC / "read_stimulus.inc").write_text(stimulus(read_cycles()))
+    (INC / "standby_stimulus.inc").write_text(stimulus(standby_cycles()))
+
+    pins = " ".join(f"d{j}" for j in reversed(range(BITS)))
+    dout = " ".join(f"q{j}" for j in reversed(range(BITS)))
+    loads = "\n".join(f"cq{j} q{j} 0 10f" for j in reversed(range(BITS)))
+    (INC / "dut.inc").write_text(
+        NOTE + "\n* LEVELS ABOVE THE LEAF BLOCKS\n"
+        ".include cells/tac8t_wires.spice\n.include cells/tac8t_column.spice\n"
+        ".include cells/tac8t_macro.spice\n"
+        "\n* MACRO WITH ITS DOUT PIN LOADS\n"
+        f"xmacro clk men wen rst_n a3 a2 a1 a0\n+ {pins}\n+ {dout} vdd 0 tac8t_macro\n\n"
+        f"{loads}\n")

@@ -5,10 +5,6 @@ tac8t standby leakage, one stored state
 * are not part of this figure until the synthesised netlist replaces it.
 .model tac8t_ctrl_sim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/tac8t_ctrl"] delay={ctrl_latch_delay})
 
-.include cells/tac8t_wires.spice
-.include cells/tac8t_column.spice
-.include cells/tac8t_macro.spice
-
 .csparam vsup={vdd}
 
 * STORED STATE
@@ -21,35 +17,8 @@ tac8t standby leakage, one stored state
 vdd vdd 0 {vdd}
 vclk clk_s 0 0
 rclk clk_s clk 50
-vmen men_s 0 0
-rmen men_s men 50
-vwen wen_s 0 0
-rwen wen_s wen 50
-vrst rst_s 0 {vdd}
-rrst rst_s rst_n 50
-vaddr addr 0 0
-vdin din 0 0
-
-xmacro clk men wen rst_n addr addr addr addr
-+ din din din din din din din din din din din din din din din din
-+ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 tac8t_macro
-
-cq15 q15 0 10f
-cq14 q14 0 10f
-cq13 q13 0 10f
-cq12 q12 0 10f
-cq11 q11 0 10f
-cq10 q10 0 10f
-cq9 q9 0 10f
-cq8 q8 0 10f
-cq7 q7 0 10f
-cq6 q6 0 10f
-cq5 q5 0 10f
-cq4 q4 0 10f
-cq3 q3 0 10f
-cq2 q2 0 10f
-cq1 q1 0 10f
-cq0 q0 0 10f
+.include benches/inc/standby_stimulus.inc
+.include benches/inc/dut.inc
 
 .include benches/inc/ic_fill.inc
 .save i(vdd) v(xmacro.rbl0)

@@ -3,52 +3,17 @@ tac8t read: access, RBL margin, DOUT delay, keeper and stack currents
 * CONTROL LOGIC
 .model tac8t_ctrl_sim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/tac8t_ctrl"] delay={ctrl_latch_delay})
 
-.include cells/tac8t_wires.spice
-.include cells/tac8t_column.spice
-.include cells/tac8t_macro.spice
-
 .csparam vsup={vdd}
-.param tclk=25n
 
 * SUPPLY AND PINS
 * Word 15 holds 0x8000 and every other word 0x7FFF, so column 15 reads a
 * 1 with no help from its neighbours and columns 0 to 14 hold a 0
 * against fifteen leaking cells.
 vdd vdd 0 {vdd}
-vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p {tclk/2-100p} {tclk})
+vclk clk_s 0 pulse(0 {vdd} 4.95n 100p 100p 12.4n 25n)
 rclk clk_s clk 50
-vmen men_s 0 {vdd}
-rmen men_s men 50
-vwen wen_s 0 0
-rwen wen_s wen 50
-vrst rst_s 0 {vdd}
-rrst rst_s rst_n 50
-va3 a3 0 {vdd}
-va2 a2 0 {vdd}
-va1 a1 0 {vdd}
-va0 a0 0 {vdd}
-vdin din 0 0
-
-xmacro clk men wen rst_n a3 a2 a1 a0
-+ din din din din din din din din din din din din din din din din
-+ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 tac8t_macro
-
-cq15 q15 0 10f
-cq14 q14 0 10f
-cq13 q13 0 10f
-cq12 q12 0 10f
-cq11 q11 0 10f
-cq10 q10 0 10f
-cq9 q9 0 10f
-cq8 q8 0 10f
-cq7 q7 0 10f
-cq6 q6 0 10f
-cq5 q5 0 10f
-cq4 q4 0 10f
-cq3 q3 0 10f
-cq2 q2 0 10f
-cq1 q1 0 10f
-cq0 q0 0 10f
+.include benches/inc/read_stimulus.inc
+.include benches/inc/dut.inc
 
 .include benches/inc/ic_read.inc
 
@@ -81,7 +46,7 @@ xleak14 lk 0 vdd 0 tac8t_read_port
 vtrip tin 0 pwl(0 0 57n {vdd})
 xtrip tin tout vdd 0 tac8t_sense
 
-.save v(clk) v(q15) v(q0) v(xmacro.open) v(xmacro.sen) v(xmacro.rwl15) v(xmacro.xcol15.sout)
+.save v(clk) v(q15) v(q0) v(xmacro.open) v(xmacro.pre_r_n) v(xmacro.sen) v(xmacro.rwl15) v(xmacro.xcol15.sout)
 .save v(xmacro.rbl0) v(xmacro.rbl1) v(xmacro.rbl2) v(xmacro.rbl3) v(xmacro.rbl4) v(xmacro.rbl5)
 .save v(xmacro.rbl6) v(xmacro.rbl7) v(xmacro.rbl8) v(xmacro.rbl9) v(xmacro.rbl10) v(xmacro.rbl11)
 .save v(xmacro.rbl12) v(xmacro.rbl13) v(xmacro.rbl14) v(xmacro.rbl15)
@@ -102,6 +67,14 @@ meas tran t_open trig v(clk) val=half rise=1 targ v(xmacro.open) val=half fall=1
 meas tran t_dout trig v(clk) val=half fall=1 targ v(q15) val=half rise=1
 meas tran t_rwl trig v(clk) val=half rise=1 targ v(xmacro.rwl15) val=half rise=1
 meas tran dout_low min v(q15) from=20n to=55n
+
+* RBL RESTORE FROM VSS
+* Every RBL starts at VSS, held by the idle clamp until the latched MEN
+* arrives and the precharge takes over, as after an idle or reset cycle.
+let restored = 0.9*vsup
+meas tran t_restore trig v(xmacro.pre_r_n) val=half fall=1 targ v(xmacro.rbl0) val=restored rise=1
+let restore_ns = t_restore*1e9
+echo "restore_ns = $&restore_ns"
 meas tran dout0_high max v(q0) from=5n to=55n
 let access_ns = t_access*1e9
 let open_delay_ns = t_open*1e9

@@ -57,7 +57,7 @@ def macro():
         lines.append(f"xw{net} {net} tac8t_wire_across")
     for j in range(BITS):
         lines.append(f"xwdq{j} dq{j} tac8t_wire_across")
-    for net in ["rwl_en", "wwl_en"] + [f"pl{i}" for i in range(4)] + [f"ph{i}" for i in range(4)]:
+    for net in ["rwl_en", "wwl_en", "open"] + [f"pl{i}" for i in range(4)] + [f"ph{i}" for i in range(4)]:
         lines.append(f"xw{net} {net} tac8t_wire_along")
     lines += [".ends tac8t_macro", ""]
     return "\n".join(lines)

@@ -27,7 +27,7 @@ def read_plot(folder: Path, label: str):
     axes.set_title(f"Read of a 1, word 15, bit 15 ({label})", fontsize=10)
     axes.legend(fontsize=7, loc="right")
     figure.tight_layout()
-    figure.savefig(HERE / "read_tt.png")
+    figure.savefig(HERE / "read.png")
 
 
 def butterfly_plot(folder: Path, label: str):

@@ -15,7 +15,27 @@ module tac8t_ctrl_cosim (
   logic [3:0]  addr_q;
   logic [15:0] din_q;
 
-  assign {open, rst_n, men, wen, addr, din} = in_vec;
+  // Each input keeps its last known level while its pin is between 0.3 and
+  // 0.7 VDD, where the bridge reports unknown. d_cosim can lose an input
+  // change that closely follows one that changed an output, so a pin must
+  // reach the logic as one clean edge. The held copy is first taken 1 ps in,
+  // because the starting levels arrive with no event.
+  logic [23:0] held;
+  logic [23:0] known;
+
+  initial #0.001 held = in_vec;
+
+  always @(in_vec)
+    for (int bit_index = 0; bit_index < 24; bit_index++)
+      if (in_vec[bit_index] === 1'b0 || in_vec[bit_index] === 1'b1)
+        held[bit_index] = in_vec[bit_index];
+
+  for (genvar bit_index = 0; bit_index < 24; bit_index++) begin : filter
+    assign known[bit_index] = (in_vec[bit_index] === 1'b0 || in_vec[bit_index] === 1'b1)
+                              ? in_vec[bit_index] : held[bit_index];
+  end
+
+  assign {open, rst_n, men, wen, addr, din} = known;
 
   tac8t_ctrl ctrl (
       .open   (open),

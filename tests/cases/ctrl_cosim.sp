@@ -116,8 +116,8 @@ let din_word = din_word + (v(dq11) gt half)*2048 + (v(dq10) gt half)*1024 + (v(d
 let din_word = din_word + (v(dq7) gt half)*128 + (v(dq6) gt half)*64 + (v(dq5) gt half)*32 + (v(dq4) gt half)*16
 let din_word = din_word + (v(dq3) gt half)*8 + (v(dq2) gt half)*4 + (v(dq1) gt half)*2 + (v(dq0) gt half)*1
 
-* An unknown caught by a closing latch sits at half VDD on the bridge node, while its buffer
-* may still settle to either rail, so every bridge node must be clear of half VDD.
+* An unknown latch output sits at half VDD on the bridge node, while its buffer may still settle
+* to either rail, so every bridge node must be clear of half VDD.
 let undecided = 0
 foreach bridge men_q_dac read_q_dac write_q_dac aq3_dac aq2_dac aq1_dac aq0_dac dq15_dac dq14_dac
 + dq13_dac dq12_dac dq11_dac dq10_dac dq9_dac dq8_dac dq7_dac dq6_dac dq5_dac dq4_dac dq3_dac
@@ -152,9 +152,8 @@ end
 
 * DELAY CHECKS
 * Outputs are timed at their dac_bridge node ahead of the buffer, where the delay is the configured
-* chain plus half the bridge edge. An input between 0.3 and 0.7 VDD reaches the logic as unknown,
-* which closes the latch on OPEN but passes to the outputs on MEN and takes them to half VDD. OPEN
-* is therefore timed from its 0.7 VDD crossing and MEN from its 0.3 VDD crossing.
+* chain plus half the bridge edge. An input keeps its last level until it leaves the band between
+* 0.3 and 0.7 VDD, so a rising OPEN or MEN is timed from its 0.7 VDD crossing.
 let open_rise = -1
 let men_rise = -1
 let aq3_rise = -1
@@ -164,7 +163,7 @@ let men_q_reset = -1
 let aq3_pin_rise = -1
 let open_reset = -1
 meas tran open_rise when v(open)=$&high rise=1
-meas tran men_rise when v(men)=$&low rise=1
+meas tran men_rise when v(men)=$&high rise=1
 meas tran aq3_rise when v(xctrl.aq3_dac)=$&half rise=1 from=8n
 meas tran aq2_fall when v(xctrl.aq2_dac)=$&half fall=1 from=8n
 meas tran men_q_rise when v(xctrl.men_q_dac)=$&half rise=1 from=10n

@@ -47,7 +47,11 @@ reset left d_cosim with no simulator behind it (ngspice warned of 24/0 inputs), 
 both runs. The figures before the void were 0.79 nA a bit (ones) and 0.77 nA a bit (zeros) at
 ff 1.32 V 27 C.
 
-Fix: two macros on their own supplies in one run, one holding all ones and one all zeros.
+Two macros on their own supplies in one run failed the same way, because a second d_cosim
+instance in one ngspice process gets no simulator either (24/0 inputs again).
+
+Fix: the leakage bench is a command (`python3 -m tac8t.leakage_bench`) that runs the deck in
+two ngspice processes, one for all ones and one for all zeros, and prints the worse.
 
 ## Planted fault "PU and PG widths exchanged" is not caught
 
@@ -55,3 +59,38 @@ Exchanging only the widths (PU 0.30/0.30, PG 0.15/0.13) leaves the write margin 
 sf -40 C, because PU keeps its 0.30 um length. Exchanging the whole W/L of PU and PG gives 140 mV
 at sf 125 C and fails write_margin. The fault has to be written as the exchange of both
 dimensions; it is not planted yet.
+
+## Reads after reset release lost at ff
+
+In the first whole sign-off run, both wake reads at ff 1.32 V 125 C returned the previous read
+word (16 wrong bits), while tt passed. `eprint` of the control's event nodes showed the cause.
+RST_N rises through the band between 0.3 and 0.7 VDD, so its bridge delivers an unknown and then
+a 1, 30 ps apart. The latched MEN went unknown, and d_cosim never passed on the 1 that followed
+within its own 168 ps output delay. MEN stayed unknown, so the macro saw no access.
+
+A first fix moved the latch delay onto the input bridges and cut d_cosim's own delay to 1 ps.
+That broke the co-simulation instead: ngspice steps back by up to 70 ps after a rejected time
+point, and Icarus, already ahead, stopped with "time reversal in Icarus Shim VPI".
+
+Fix: d_cosim keeps the latch delay, and the wrapper of the control (not the control RTL) keeps
+each input at its last known level while the bridge reports unknown. Every pin then reaches the
+latches as one clean edge, at its 0.7 VDD crossing when rising and its 0.3 VDD crossing when
+falling. The wrapper takes its first copy of the inputs 1 ps into the run, because the starting
+levels reach Icarus with no event.
+
+## Timestep too small on OPEN at fs
+
+The fs macro run stopped at 507 ns with "Timestep too small" on `xmacro.open`. OPEN was the
+bare output of the NOR3 in tac8t_timing, loaded only by the input bridge, so it had almost no
+capacitance.
+
+Fix: OPEN carries its estimated wire to the control's clock-tree root (4.5 fF) in the wire
+loads, as every other control line does.
+
+## Write timing lost in the hold race
+
+At ss the write-timing bench found no write of word 15, because each cycle took the next
+cycle's data in the hold race (see the hold race above). The bench now gives each write in two
+cycles running, so that the write time is measured at every corner. Its wordline figure still
+shows the race at 1.0 V, since the cycle before the idle cycle takes the idle levels while its
+wordline is on.
