@@ -27,7 +27,8 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - Write margin at sf -40 C and 1.0 V near 190 mV with PU at 0.15/0.20.
      - Serious
      - PU at 0.15/0.30, write target set at sf -40 C.
-     - Row write_margin at sf and fs, -40 C and 125 C, 1.0 V (300 mV worst at sf -40 C).
+     - Row write_margin at sf and fs, -40 C and 125 C, 1.0 V (300 mV at sf -40 C on the schematic,
+       whole sign-off run).
    * - R3
      - A precharged RBL leaks through RA in standby, about 2.5 nA a bit at ff 1.32 V 27 C.
      - Serious
@@ -102,14 +103,19 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - OPEN's bridge carries the tree estimate (0.3 ns at 1.0 V, 0.15 ns at 1.2 V and
        above), the pins their shortest path, and OPEN is taken from the CLK pin by a single
        gate.
-     - Macro bench at every corner. The flow's hold check is not built yet.
+     - Macro bench at every corner, where the race is lost at ss, sf and fs with the present
+       estimates (function, wake_read and wwl_off_at_precharge stand in the pending list). With
+       the pin paths at 0.35 ns the same bench passes at all three, in a run outside CI. The
+       flow's hold check is not built yet.
    * - R16
      - A read straight after reset release returns 1 for a stored 0.
      - Serious
      - RST_N is synchronous and shares MEN's setup time. The RBL precharge restores from VSS
        in under 0.5 ns.
      - ``macro.wake_wrong_bits``, reads of 0x0000 right after RST_N release and after MEN
-       rises from idle, each 2 ns before the edge.
+       rises from idle, each 2 ns before the edge and each behind a read of 0xFFFF, so that
+       a read that never happens counts as wrong. ``read.restore_ns`` gives the RBL restore
+       from VSS.
    * - R17
      - The flow's hold check cancels OPEN's source latency.
      - Serious
@@ -119,7 +125,7 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - The reads after reset and idle gated nothing.
      - Serious
      - ``macro.wake_wrong_bits`` with the project's own row wake_read.
-     - Row wake_read in ``signoff/tac8t.toml``.
+     - Row wake_read in ``signoff/tac8t.toml`` at every corner.
    * - R19
      - A 1 ns setup did not cover the RBL restore chain.
      - Serious

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from .printed import FigureError, read_figures, require
+from .rundeck import SetupError, kit_models, spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "leakage.sp"
@@ -14,17 +15,6 @@ STATES = {"ones": 1, "zeros": 0}
 
 class BenchError(RuntimeError):
     pass
-
-
-def spiceinit() -> str:
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-        if not (osdi / name).is_file():
-            raise BenchError(f"no {osdi / name}")
-        lines.append(f"osdi {osdi / name}")
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    return "\n".join(lines) + "\n"
 
 
 def deck(fill: int) -> str:
@@ -37,7 +27,7 @@ def deck(fill: int) -> str:
 
 def run_state(name: str, fill: int, folder: Path) -> dict[str, float]:
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / ".spiceinit").write_text(spiceinit(kit_models()))
     (folder / "run.sp").write_text(deck(fill))
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
@@ -58,7 +48,7 @@ def main() -> int:
                 raise BenchError(f"{key} is not set")
         top = Path(os.environ["SIGNOFF_DIR"])
         results = {name: run_state(name, fill, top / name) for name, fill in STATES.items()}
-    except (BenchError, FigureError, OSError) as error:
+    except (BenchError, SetupError, FigureError, OSError) as error:
         print(f"leakage_bench: {error}", file=sys.stderr)
         return 1
 

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -17,6 +18,9 @@ LEAVES = (
     "tac8t_ctrl_io",
 )
 
+# benches that are commands of their own, run as signoff runs them
+COMMANDS = {"leakage": "tac8t.leakage_bench"}
+
 # post scripts of the benches that have one
 POST = {
     "snm": "tac8t.snm_bench",
@@ -24,6 +28,9 @@ POST = {
     "read": "tac8t.read_bench",
     "macro": "tac8t.macro_bench",
 }
+
+
+FIGURE = re.compile(r"^[a-z][a-z0-9_]* = [-+0-9.eE]+$")
 
 
 class SetupError(RuntimeError):
@@ -41,25 +48,30 @@ def kit_models() -> Path:
     return models
 
 
-def header(models: Path, corner: str, vdd: float, temp: float) -> str:
+def header(models: Path, corner: str, vdd: float, temp: float, leaves: bool = True) -> str:
     if corner not in CORNERS:
         raise SetupError(f"unknown corner {corner!r}; use one of {', '.join(CORNERS)}")
     process = corner.split("_")[1]
+
+    # passives and diodes follow the corners of the locked limits
+    passives = {"ss": "wcs", "ff": "bcs"}.get(process, "typ")
+    diode = process if process in ("ss", "ff") else "tt"
     lib = models / "models"
     lines = [
         f"* run at {process}, {vdd} V, {temp} C",
         f".lib {lib / 'cornerMOSlv.lib'} {corner}",
         f".lib {lib / 'cornerMOShv.lib'} {corner}",
-        f".lib {lib / 'cornerRES.lib'} res_typ",
-        f".lib {lib / 'cornerCAP.lib'} cap_typ",
-        f".lib {lib / 'cornerHBT.lib'} hbt_typ",
-        f".lib {lib / 'cornerDIO.lib'} dio_{process}",
+        f".lib {lib / 'cornerRES.lib'} res_{passives}",
+        f".lib {lib / 'cornerCAP.lib'} cap_{passives}",
+        f".lib {lib / 'cornerHBT.lib'} hbt_{passives}",
+        f".lib {lib / 'cornerDIO.lib'} dio_{diode}",
         f".temp {temp}",
         f".param vdd={vdd}",
         ".option method=gear",
     ]
-    for leaf in LEAVES:
-        lines.append(f".include {ROOT / 'cells' / (leaf + '.spice')}")
+    if leaves:
+        for leaf in LEAVES:
+            lines.append(f".include {ROOT / 'cells' / (leaf + '.spice')}")
     return "\n".join(lines) + "\n"
 
 
@@ -72,6 +84,17 @@ def spiceinit(models: Path) -> str:
     return "\n".join(lines) + "\n"
 
 
+def run_command(bench: str, models: Path, corner: str, vdd: float, temp: float, folder: Path) -> int:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(models, corner, vdd, temp, leaves=False))
+    cells = "".join(f".include {ROOT / 'cells' / (leaf + '.spice')}\n" for leaf in LEAVES)
+    (folder / "cells.spice").write_text(cells)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder),
+                       SIGNOFF_HEADER=str(folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(folder / "cells.spice"))
+    return subprocess.run([sys.executable, "-m", COMMANDS[bench]], cwd=ROOT, env=environment).returncode
+
+
 def run(bench: str, corner: str, vdd: float, temp: float, folder: Path) -> int:
     deck = ROOT / "benches" / f"{bench}.sp"
     if not deck.is_file():
@@ -79,6 +102,8 @@ def run(bench: str, corner: str, vdd: float, temp: float, folder: Path) -> int:
     if not (ROOT / "build" / "rtl" / "tac8t_ctrl").is_file():
         raise SetupError("the control is not built; run 'make ctrl' first")
     models = kit_models()
+    if bench in COMMANDS:
+        return run_command(bench, models, corner, vdd, temp, folder)
 
     # the title line stays first, the corner follows it
     title, body = deck.read_text().split("\n", 1)
@@ -91,9 +116,7 @@ def run(bench: str, corner: str, vdd: float, temp: float, folder: Path) -> int:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT).returncode
     text = (folder / "run.log").read_text()
-    figures = [line for line in text.splitlines()
-               if " = " in line and not line.startswith(("Error", "Warning"))
-               and "targ=" not in line and "at=" not in line and "from=" not in line]
+    figures = [line for line in text.splitlines() if FIGURE.match(line)]
     print("\n".join(figures))
     errors = [line for line in text.splitlines() if line.startswith("Error") or "error:" in line]
     if status != 0 or errors:

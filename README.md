@@ -33,14 +33,31 @@ SystemVerilog, co-simulated in ngspice through d_cosim and Icarus.
 
 ## Results
 
-Figures from the schematic with estimated wire loads (cells/tac8t_wires.spice). The column is not
-drawn yet, so no figure is from an extracted layout, and read access and RBL margin stay open
-until it is. Each run is named in the last column. `signoff sim` and `signoff run` are the
-project's sign-off tool (see below).
+Every figure below is from the schematic with estimated wire loads (cells/tac8t_wires.spice),
+taken from the whole sign-off run `signoff run signoff/tac8t.toml` that `make test` ends with
+(run here on 2026-12-25 in a clean clone). The column is not drawn yet, so no figure is from an
+extracted layout, and read access and RBL margin stay in the pending list until it is.
 
-| Row | Limit | Figure | Where | Run |
+The three open rows at 1.0 V all come from one cause, the hold race between OPEN and the input
+pins (see the datasheet). It closes when the control's flow pads the pin paths.
+
+| Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
-RESULTS_TABLE
+| read_access | at most 6 ns | 1.75 ns | ss 1.0 V -40 C | schematic column |
+| read_access_4ns (stretch) | at most 4 ns | 1.75 ns | ss 1.0 V -40 C | schematic |
+| rbl_margin | at least 100 mV | 568 mV | ff 1.32 V 125 C | schematic column |
+| hold_snm | at least 150 mV | 320 mV | ff 1.0 V 125 C, worst of 20 samples | schematic |
+| read_snm | at least 150 mV | 320 mV | ff 1.0 V 125 C, worst of 20 samples | schematic |
+| write_margin | at least 200 mV | 300 mV | sf 1.0 V -40 C | schematic |
+| leakage | at most 2 nA a bit | 0.78 nA | ff 1.32 V 27 C, all ones | schematic |
+| leakage_hot (stretch) | at most 20 nA a bit | 19.8 nA | ff 1.32 V 125 C | schematic |
+| power | at most 250 uW | 48 uW (1.2 pJ a cycle) | tt 1.2 V | schematic |
+| function_typical | 512 bits | 512 | tt 1.2 V 27 C | schematic |
+| function | 512 bits at every corner | 240 (open) | sf; 512 at tt and ff | schematic |
+| wake_read (own row) | 0 wrong bits | 32 (open) | ss, sf, fs; 0 at tt and ff | schematic |
+| wwl_off_at_precharge (own row) | at most 100 mV | 1020 mV (open) | ss; 0.3 mV at tt | schematic |
+| model_agreement | at most 15 % | not built |  |  |
+| logic and flow rows |  | not built |  |  |
 
 ## Ports
 

@@ -37,8 +37,11 @@ its bridge adds the 0.15 ns tree estimate, so the latches closed at 0.34 ns.
 
 Fix: OPEN is the NOR3 of the CLK pin itself, the far-end replica and WD_EN, with no buffer. The
 latches now close about 0.2 ns after the edge at tt. At 1.0 V the tree estimate alone is 0.3 ns,
-so the race is lost there by construction until the flow pads the pin paths (see the function
-row in the pending list).
+so the race is lost there by construction until the flow pads the pin paths. The whole sign-off
+run gave 264, 240 and 240 of 512 bits at ss, sf and fs. The same bench with the ADDR, DIN and WEN
+paths set to 0.35 ns, as the flow's hold repair would make them, gave 512 bits and no wrong wake
+bit at all three corners (run outside CI on a scratch copy of the configuration). The rows stay
+in the pending list until the flow reports the real paths.
 
 ## Standby bench voided by d_cosim after a reset
 
