@@ -81,6 +81,8 @@ reads, so the race is the only failure found at 1.0 V.
 
 ## Margins
 
+Schematic, from the whole sign-off run unless the text says otherwise.
+
 | Figure | Worst | Where | Limit |
 |---|---|---|---|
 | Hold SNM, noise-source insertion in 10 mV steps | 320 mV | ff 1.0 V 125 C, sample 6 of 20 | at least 150 mV |
@@ -92,11 +94,14 @@ reads, so the race is the only failure found at 1.0 V.
 
 The SNM with RWL high equals the hold SNM at every point, because the read stack only loads Q
 with a gate. The largest square in the butterfly agrees with the noise-source figure within one
-10 mV step. With WWL high and both WBLs at VDD the SNM falls to 90 mV at ff 125 C (worst of three
-samples), which is why the write bitline precharge must wait for the far-end wordline replica.
+10 mV step. With WWL high and both WBLs at VDD the SNM falls to 90 mV at ff 1.0 V 125 C (schematic,
+worst of a three-sample run of the snm bench, `signoff sim signoff/tac8t.toml snm --samples 3`),
+which is why the write bitline precharge must wait for the far-end wordline replica.
 Keeper and stack currents are taken with RBL at 0.65 VDD and the keeper fully on.
 
 ## Power and leakage
+
+Schematic, from the whole sign-off run.
 
 | Figure | Value | Where | Limit |
 |---|---|---|---|
