@@ -6,7 +6,7 @@ TEMP ?= 27
 PYTHON ?= python3
 RUN = $(PYTHON) -m tac8t.rundeck --corner $(CORNER) --vdd $(VDD) --temp $(TEMP)
 
-.PHONY: all ctrl generate snm write read macro leakage power pytest signoff test clean
+.PHONY: all ctrl generate snm write read macro leakage power column write_samples crossings pytest signoff test clean
 
 all: ctrl
 
@@ -27,8 +27,19 @@ generate:
 snm: ctrl
 	$(RUN) snm | grep -E '^(hold_mv|read_mv|unresolved_cells) ='
 
-write read macro leakage power: ctrl
+write read macro leakage power column: ctrl
 	$(RUN) $@
+
+# Mismatch on the write margin at the skewed corners, recorded in the datasheet
+write_samples:
+	signoff sim signoff/tac8t.toml write --corner sf,fs --at temp=-40,125 --samples 20 --out build/write_samples
+
+# Shortest bench of each block where the ranges cross, outside CI
+crossings: ctrl
+	signoff sim benches/crossings.toml snm --out build/crossings/snm
+	signoff sim benches/crossings.toml write --out build/crossings/write
+	signoff sim benches/crossings.toml column --out build/crossings/column
+	signoff sim benches/crossings.toml write_timing --out build/crossings/write_timing
 
 # CHECKS THAT CI RUNS
 pytest: ctrl

@@ -22,8 +22,7 @@ def periphery_state():
     """Output registers holding a 0, bitlines at their standby level."""
     lines = []
     for j in range(BITS):
-        column = f"xmacro.xcol{j}"
-        lines.append(f".ic v({column}.xout.m)=0 v({column}.xout.s)={{vdd}} v(q{j})=0")
+        lines.append(f".ic v(xmacro.xout{j}.m)=0 v(xmacro.xout{j}.s)={{vdd}} v(q{j})=0")
         lines.append(f".ic v(xmacro.rbl{j})=0 v(xmacro.wbl{j})={{vdd}} v(xmacro.wblb{j})={{vdd}}")
     return lines
 

@@ -12,6 +12,7 @@ HOLD = 0.3         # ns after a rising edge, when an upstream register changes t
 SETUP = 2.0        # ns before a rising edge, for RST_N and MEN in the wake reads
 SAMPLE = 24.0      # ns after the rising edge of a read, DOUT is compared
 WORDS = 16
+WALK = (1, 2, 4, 8)
 BITS = 16
 
 
@@ -44,6 +45,14 @@ def cycles():
     sequence.append(dict(op="idle", addr=0))
     sequence.append(dict(op="idle", addr=0))
     sequence.append(dict(op="read", addr=0, expect=0x0000, kind="wake", men_rise=True))
+
+    # walking address: word 0 still holds 0x0000, so a row decoded onto
+    # word 0 or onto another power of two shows up as wrong bits
+    for word in WALK:
+        sequence.append(dict(op="write", addr=word, data=0xFFFF))
+    for word in (0,) + WALK:
+        sequence.append(dict(op="read", addr=word, expect=0x0000 if word == 0 else 0xFFFF,
+                             kind="address"))
     return sequence
 
 
@@ -149,8 +158,7 @@ if __name__ == "__main__":
     loads = "\n".join(f"cq{j} q{j} 0 10f" for j in reversed(range(BITS)))
     (INC / "dut.inc").write_text(
         NOTE + "\n* LEVELS ABOVE THE LEAF BLOCKS\n"
-        ".include cells/tac8t_wires.spice\n.include cells/tac8t_column.spice\n"
-        ".include cells/tac8t_macro.spice\n"
+        ".include cells/tac8t_wires.spice\n.include cells/tac8t_macro.spice\n"
         "\n* MACRO WITH ITS DOUT PIN LOADS\n"
         f"xmacro clk men wen rst_n a3 a2 a1 a0\n+ {pins}\n+ {dout} vdd 0 tac8t_macro\n\n"
         f"{loads}\n")

@@ -46,7 +46,7 @@ xleak14 lk 0 vdd 0 tac8t_read_port
 vtrip tin 0 pwl(0 0 57n {vdd})
 xtrip tin tout vdd 0 tac8t_sense
 
-.save v(clk) v(q15) v(q0) v(xmacro.open) v(xmacro.pre_r_n) v(xmacro.sen) v(xmacro.rwl15) v(xmacro.xcol15.sout)
+.save v(clk) v(q15) v(q0) v(xmacro.open) v(xmacro.pre_r_n) v(xmacro.sen) v(xmacro.rwl15) v(xmacro.sout15)
 .save v(xmacro.rbl0) v(xmacro.rbl1) v(xmacro.rbl2) v(xmacro.rbl3) v(xmacro.rbl4) v(xmacro.rbl5)
 .save v(xmacro.rbl6) v(xmacro.rbl7) v(xmacro.rbl8) v(xmacro.rbl9) v(xmacro.rbl10) v(xmacro.rbl11)
 .save v(xmacro.rbl12) v(xmacro.rbl13) v(xmacro.rbl14) v(xmacro.rbl15)
@@ -62,9 +62,20 @@ run
 
 * DELAYS
 let half = vsup/2
-meas tran t_access trig v(clk) val=half rise=1 targ v(xmacro.xcol15.sout) val=half rise=1 td=5n
 meas tran t_open trig v(clk) val=half rise=1 targ v(xmacro.open) val=half fall=1
+meas tran t_window trig v(clk) val=half rise=1 targ v(xmacro.sen) val=half fall=1
+
+* A cell cut off from RBL never fires the sense. The access is then at
+* least the sense window, which is printed in its place so that the row
+* fails rather than the run.
+let t_access = -1
+let t_dout = -1
+meas tran t_access trig v(clk) val=half rise=1 targ v(xmacro.sout15) val=half rise=1 td=5n
 meas tran t_dout trig v(clk) val=half fall=1 targ v(q15) val=half rise=1
+if t_access < 0
+  echo "sense of column 15 never fired; access_ns below is the sense window, a lower bound"
+  let t_access = t_window
+end
 meas tran t_rwl trig v(clk) val=half rise=1 targ v(xmacro.rwl15) val=half rise=1
 meas tran dout_low min v(q15) from=20n to=55n
 
@@ -78,14 +89,16 @@ echo "restore_ns = $&restore_ns"
 meas tran dout0_high max v(q0) from=5n to=55n
 let access_ns = t_access*1e9
 let open_delay_ns = t_open*1e9
-let dout_delay_ns = t_dout*1e9
 let rwl_delay_ns = t_rwl*1e9
 let dout_dip_mv = (vsup - dout_low)*1000
 let dout0_bump_mv = dout0_high*1000
 echo "access_ns = $&access_ns"
 echo "open_delay_ns = $&open_delay_ns"
 echo "rwl_delay_ns = $&rwl_delay_ns"
-echo "dout_delay_ns = $&dout_delay_ns"
+if t_dout > 0
+  let dout_delay_ns = t_dout*1e9
+  echo "dout_delay_ns = $&dout_delay_ns"
+end
 echo "dout_dip_mv = $&dout_dip_mv"
 echo "dout0_bump_mv = $&dout0_bump_mv"
 
@@ -105,7 +118,7 @@ echo "keeper_leak_ratio = $&keeper_leak_ratio"
 let clk = v(clk)
 let rwl15 = v(xmacro.rwl15)
 let rbl15 = v(xmacro.rbl15)
-let sout15 = v(xmacro.xcol15.sout)
+let sout15 = v(xmacro.sout15)
 let dout15 = v(q15)
 write read_wave.raw clk rwl15 rbl15 sout15 dout15
 

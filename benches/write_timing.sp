@@ -41,15 +41,28 @@ let time_ns = max(t_flip1 - edge1, t_flip0 - edge0)*1e9
 echo "time_ns = $&time_ns"
 
 * WORDLINE AT THE WBL PRECHARGE
-* The far end of the written wordline where PRE_W_N passes VDD/2 on
-* its way down, after each write.
+* The far end of the written wordline where the low bitline of each
+* write starts to rise under the precharge (0.1 VDD). WBLB is the low
+* line of the two writes of ones, WBL that of the two writes of zeros.
+let start = 0.1*vsup
 let wwl_at_precharge_mv = 0
-foreach write 1 2 3 4
-  meas tran t_pre when v(xmacro.pre_w_n)=half fall=$write
-  meas tran wwl_pre find v(xmacro.wwl15) at=t_pre
-  let wwl_at_precharge_mv = max(wwl_at_precharge_mv, 1000*abs(wwl_pre))
+let missed = 0
+foreach line wblb0 wbl0
+  foreach write 1 2
+    let t_pre = -1
+    meas tran t_pre when v(xmacro.{$line})=start rise=$write
+    if t_pre < 0
+      echo "$line never rose through 0.1 VDD after write $write"
+      let missed = missed + 1
+    end
+    meas tran wwl_pre find v(xmacro.wwl15) at=t_pre
+    let wwl_at_precharge_mv = max(wwl_at_precharge_mv, 1000*abs(wwl_pre))
+  end
 end
-echo "wwl_at_precharge_mv = $&wwl_at_precharge_mv"
+* no figure at all where a crossing was missed, rather than a stale one
+if missed = 0
+  echo "wwl_at_precharge_mv = $&wwl_at_precharge_mv"
+end
 .endc
 
 .include benches/inc/unresolved.inc

@@ -12,7 +12,7 @@ def column():
     rwl = " ".join(f"rwl{k}" for k in range(ROWS))
     wwl = " ".join(f"wwl{k}" for k in range(ROWS))
     lines = [NOTE,
-             f".subckt tac8t_column wbl wblb rbl {rwl} {wwl} pre_w_n pre_r_n rbl_clamp wd_en sen din dout vdd vss",
+             f".subckt tac8t_column wbl wblb rbl {rwl} {wwl} pre_w_n pre_r_n rbl_clamp wd_en din sout vdd vss",
              "", "* CELLS"]
     for k in range(ROWS):
         lines.append(f"xcell{k} wbl wblb rbl wwl{k} rwl{k} vdd vss tac8t_cell")
@@ -20,7 +20,6 @@ def column():
               "xpre wbl wblb rbl pre_w_n pre_r_n rbl_clamp vdd vss tac8t_precharge",
               "xwd wbl wblb din wd_en vdd vss tac8t_write_driver",
               "xsense rbl sout vdd vss tac8t_sense",
-              "xout sout sen dout vdd vss tac8t_out_reg",
               ".ends tac8t_column", ""]
     return "\n".join(lines)
 
@@ -45,7 +44,10 @@ def macro():
     rwl = " ".join(f"rwl{k}" for k in range(ROWS))
     wwl = " ".join(f"wwl{k}" for k in range(ROWS))
     for j in range(BITS):
-        lines.append(f"xcol{j} wbl{j} wblb{j} rbl{j} {rwl} {wwl} pre_w_n pre_r_n rbl_clamp wd_en sen dq{j} q{j} vdd vss tac8t_column")
+        lines.append(f"xcol{j} wbl{j} wblb{j} rbl{j} {rwl} {wwl} pre_w_n pre_r_n rbl_clamp wd_en dq{j} sout{j} vdd vss tac8t_column")
+    lines += ["", "* OUTPUT REGISTERS"]
+    for j in range(BITS):
+        lines.append(f"xout{j} sout{j} sen q{j} vdd vss tac8t_out_reg")
     lines += ["", "* WIRE LOADS"]
     for k in range(ROWS):
         lines.append(f"xwrwl{k} rwld{k} rwl{k} tac8t_wire_wordline")

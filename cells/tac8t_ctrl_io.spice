@@ -12,12 +12,15 @@
 * OPEN carries the insertion delay of the routed clock tree, estimated until the flow reports it.
 .param ctrl_open_delay = {vdd < 1.1 ? 0.3n : 0.15n}
 
-* MEN and RST_N carry their longest routed path, because they launch the RBL restore and so set
-* the setup time.
-.param ctrl_setup_path_delay = 0.3n
+* HOLD BUDGET OF THE PIN PATHS
+* The routed path from any input pin to its latch must be longer than the tree delay plus 50 ps,
+* so that a pin changing 0.3 ns after the rising edge still misses the closing latch. ADDR, DIN
+* and WEN carry that shortest path until the flow reports the real one.
+.param ctrl_hold_path_delay = {vdd < 1.1 ? 0.35n : 0.2n}
 
-* ADDR, DIN and WEN carry their shortest path, which races OPEN for the hold time.
-.param ctrl_hold_path_delay = 5p
+* MEN and RST_N carry their longest path, above the hold budget, because they launch the RBL
+* restore and so set the setup time.
+.param ctrl_setup_path_delay = {vdd < 1.1 ? 0.5n : 0.35n}
 
 .subckt tac8t_ctrl_io open rst_n men wen a3 a2 a1 a0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0

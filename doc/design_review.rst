@@ -69,7 +69,9 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - WBL precharge overlapped the end of a write.
      - Moderate
      - The WBL precharge turns on only after the far-end wordline replica is low.
-     - ``macro.wwl_at_wbl_move_mv``. The write bench's PRE_W_N measure is not built yet.
+     - ``macro.wwl_at_wbl_move_mv``, and the row wwl_off_at_precharge on
+       ``write_timing.wwl_at_precharge_mv`` (far-end WWL where the restored WBL starts to rise),
+       at most 7 mV at every corner on the schematic.
    * - R10
      - The planted logic fault sat in a transistor block.
      - Moderate
@@ -103,10 +105,8 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - OPEN's bridge carries the tree estimate (0.3 ns at 1.0 V, 0.15 ns at 1.2 V and
        above), the pins their shortest path, and OPEN is taken from the CLK pin by a single
        gate.
-     - Macro bench at every corner, where the race is lost at ss, sf and fs with the present
-       estimates (function, wake_read and wwl_off_at_precharge stand in the pending list). With
-       the pin paths at 0.35 ns the same bench passes at all three, in a run outside CI. The
-       flow's hold check is not built yet.
+     - Macro bench at every corner with the hold budget of R22 on the pin paths (function,
+       wake_read and address_read met at all five). The flow's hold check is not built yet.
    * - R16
      - A read straight after reset release returns 1 for a stored 0.
      - Serious
@@ -141,3 +141,45 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - Serious
      - Benches probe the extracted names once the column is drawn.
      - Not built yet (layout).
+   * - R22
+     - At ss, sf and fs OPEN reaches the latches through the 0.3 ns tree estimate while ADDR,
+       DIN and WEN arrive in 5 ps, so inputs changing 0.3 ns after the edge are latched (264,
+       240 and 240 of 512 bits).
+     - Serious
+     - Every pin path carries a hold budget of the tree estimate plus 50 ps: 0.35 ns at ss, sf
+       and fs, 0.2 ns at tt and ff, in ``cells/tac8t_ctrl_io.spice``.
+     - Rows function, wake_read and wwl_off_at_precharge, met at all five corners
+       (``signoff sim signoff/tac8t.toml macro --corner tt,ss,ff,sf,fs``, schematic: 512 bits,
+       no wrong wake bit). The flow's reported pin paths are not built yet.
+   * - R23
+     - MEN and RST_N with a 0.3 ns path race the still-open latch too, so a MEN falling during a
+       read clamps every RBL and DOUT reads 0xFFFF.
+     - Serious
+     - MEN and RST_N carry a longest path of 0.5 ns at 1.0 V and 0.35 ns at tt and ff, above
+       the hold budget.
+     - The wake reads at every corner (row wake_read). The flow's hold constraint on all five
+       inputs is not built yet.
+   * - R24
+     - A predecoder wired to aq3 twice folds words k and k + 4 together, and the checkerboard
+       and wake reads still pass.
+     - Moderate
+     - Walking-address pass in the macro bench, scored as ``macro.address_wrong_bits``.
+     - Own row address_read, 0 at every corner.
+   * - R25
+     - With the keeper removed, rbl_margin still passes at the end of the 12.4 ns window, while
+       a slow clock reads a stored 0 as 1.
+     - Serious
+     - Column bench with a released read of 2.5 us, and own rows on the keeper window.
+     - Own row column_rbl_static_margin in ``signoff/tac8t_column.toml``, which a scratch copy
+       without the keeper fails (-668 mV at ff 1.32 V 125 C, schematic). Own rows keeper_stack
+       and keeper_leak at every corner and both temperatures.
+   * - R26
+     - The column to be drawn held the output register, so LVS against the drawing would fail.
+     - Moderate
+     - tac8t_column ends at the sense output; the output registers sit at the macro level.
+     - LVS of the column.
+   * - R27
+     - Model agreement could pass on parameters copied from the read run it is compared with.
+     - Moderate
+     - Every model parameter from its own block bench.
+     - Not built yet (model).

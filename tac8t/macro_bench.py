@@ -46,19 +46,19 @@ def sampled_word(time, dout, at, vdd):
 
 
 def score(time, dout, vdd, reads):
-    """Correct bits of the checkerboard reads, and wrong bits of the wake reads."""
+    """Correct bits of the checkerboard reads, wrong bits of the wake and address reads."""
     correct = 0
-    wake_wrong = 0
+    wrong_bits = {"wake": 0, "address": 0}
     for at, kind, expect in reads:
         word, undecided = sampled_word(time, dout, at, vdd)
         wrong = bin(((word ^ expect) | undecided) & 0xFFFF).count("1")
         if kind == "checker":
             correct += BITS - wrong
-        elif kind == "wake":
-            wake_wrong += wrong
+        elif kind in wrong_bits:
+            wrong_bits[kind] += wrong
         else:
             raise MeasurementError(f"unknown read kind {kind!r}")
-    return correct, wake_wrong
+    return correct, wrong_bits["wake"], wrong_bits["address"]
 
 
 def main(argv: list[str]) -> int:
@@ -69,12 +69,13 @@ def main(argv: list[str]) -> int:
         clock = raw["clk"]
         vdd = float(clock.max())
         dout = [raw[f"v(q{bit})"] for bit in range(BITS)]
-        correct, wake_wrong = score(time, dout, vdd, read_expected())
+        correct, wake_wrong, address_wrong = score(time, dout, vdd, read_expected())
     except (RawFileError, MeasurementError, KeyError, OSError) as error:
         print(f"macro_bench: {error}", file=sys.stderr)
         return 1
     print(f"correct_bits = {correct}")
     print(f"wake_wrong_bits = {wake_wrong}")
+    print(f"address_wrong_bits = {address_wrong}")
     return 0
 
 

@@ -10,12 +10,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
 
-# leaf blocks, in the order signoff includes them; the levels are
+# blocks, in the order signoff includes them; the macro level is
 # included by the decks themselves
 LEAVES = (
     "tac8t_cell", "tac8t_precharge", "tac8t_write_driver", "tac8t_sense",
     "tac8t_out_reg", "tac8t_predecoder", "tac8t_row_driver", "tac8t_timing",
-    "tac8t_ctrl_io",
+    "tac8t_ctrl_io", "tac8t_column",
 )
 
 # benches that are commands of their own, run as signoff runs them
@@ -27,6 +27,7 @@ POST = {
     "write": "tac8t.write_bench",
     "read": "tac8t.read_bench",
     "macro": "tac8t.macro_bench",
+    "column": "tac8t.column_bench",
 }
 
 

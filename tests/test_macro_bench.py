@@ -22,13 +22,15 @@ def dout_for(words, times):
 def test_known_words_score_all_bits():
     time, dout = dout_for([0x5555, 0xAAAA], [0, 50e-9])
     reads = [(40e-9, "checker", 0x5555), (90e-9, "checker", 0xAAAA)]
-    assert score(time, dout, VDD, reads) == (32, 0)
+    assert score(time, dout, VDD, reads) == (32, 0, 0)
 
 
 def test_wrong_bits_are_counted_by_kind():
     time, dout = dout_for([0x5555, 0x0003], [0, 50e-9])
     reads = [(40e-9, "checker", 0x5554), (90e-9, "wake", 0x0000)]
-    assert score(time, dout, VDD, reads) == (15, 2)
+    assert score(time, dout, VDD, reads) == (15, 2, 0)
+    reads = [(40e-9, "address", 0x5555), (90e-9, "address", 0xFFFF)]
+    assert score(time, dout, VDD, reads) == (0, 0, 14)
 
 
 def test_midlevel_bit_counts_as_wrong_either_way():
@@ -36,8 +38,8 @@ def test_midlevel_bit_counts_as_wrong_either_way():
     dout[3][:] = 0.5 * VDD
     word, undecided = sampled_word(time, dout, 40e-9, VDD)
     assert undecided == 1 << 3
-    assert score(time, dout, VDD, [(40e-9, "checker", 0x0000)]) == (15, 0)
-    assert score(time, dout, VDD, [(40e-9, "checker", 0x0008)]) == (15, 0)
+    assert score(time, dout, VDD, [(40e-9, "checker", 0x0000)]) == (15, 0, 0)
+    assert score(time, dout, VDD, [(40e-9, "checker", 0x0008)]) == (15, 0, 0)
 
 
 def test_sample_outside_record_fails():

@@ -38,8 +38,9 @@ taken from the whole sign-off run `signoff run signoff/tac8t.toml` that `make te
 (run here on 2026-12-25 in a clean clone). The column is not drawn yet, so no figure is from an
 extracted layout, and read access and RBL margin stay in the pending list until it is.
 
-The three open rows at 1.0 V all come from one cause, the hold race between OPEN and the input
-pins (see the datasheet). It closes when the control's flow pads the pin paths.
+The function, wake and address rows were rerun on 2026-12-25 with the hold budget on every pin
+path (`signoff sim signoff/tac8t.toml macro --corner tt,ss,ff,sf,fs`, schematic), and
+`write_timing` likewise at the five corners.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
@@ -53,9 +54,10 @@ pins (see the datasheet). It closes when the control's flow pads the pin paths.
 | leakage_hot (stretch) | at most 20 nA a bit | 19.8 nA | ff 1.32 V 125 C | schematic |
 | power | at most 250 uW | 48 uW (1.2 pJ a cycle) | tt 1.2 V | schematic |
 | function_typical | 512 bits | 512 | tt 1.2 V 27 C | schematic |
-| function | 512 bits at every corner | 240 (open) | sf; 512 at tt and ff | schematic |
-| wake_read (own row) | 0 wrong bits | 32 (open) | ss, sf, fs; 0 at tt and ff | schematic |
-| wwl_off_at_precharge (own row) | at most 100 mV | 1020 mV (open) | ss; 0.3 mV at tt | schematic |
+| function | 512 bits at every corner | 512 | every corner | schematic |
+| wake_read (own row) | 0 wrong bits | 0 | every corner | schematic |
+| address_read (own row) | 0 wrong bits | 0 | every corner | schematic |
+| wwl_off_at_precharge (own row) | at most 100 mV | 7.0 mV | ff 1.32 V 125 C | schematic |
 | model_agreement | at most 15 % | not built |  |  |
 | logic and flow rows |  | not built |  |  |
 

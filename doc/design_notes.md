@@ -40,8 +40,8 @@ latches now close about 0.2 ns after the edge at tt. At 1.0 V the tree estimate 
 so the race is lost there by construction until the flow pads the pin paths. The whole sign-off
 run gave 264, 240 and 240 of 512 bits at ss, sf and fs. The same bench with the ADDR, DIN and WEN
 paths set to 0.35 ns, as the flow's hold repair would make them, gave 512 bits and no wrong wake
-bit at all three corners (run outside CI on a scratch copy of the configuration). The rows stay
-in the pending list until the flow reports the real paths.
+bit at all three corners (run outside CI on a scratch copy of the configuration). The rows stayed
+in the pending list until the pin paths got their hold budget (see below).
 
 ## Standby bench voided by d_cosim after a reset
 
@@ -97,3 +97,31 @@ cycle's data in the hold race (see the hold race above). The bench now gives eac
 cycles running, so that the write time is measured at every corner. Its wordline figure still
 shows the race at 1.0 V, since the cycle before the idle cycle takes the idle levels while its
 wordline is on.
+
+## Hold race closed with a budget on every pin path
+
+The fourth review (R22, R23) found that the race above also reaches MEN and RST_N, whose longest
+path of 0.3 ns was below the tree estimate. Every input pin now has a hold budget in
+cells/tac8t_ctrl_io.spice, the shortest routed path that the control's flow must give it (the
+tree estimate plus 50 ps). ADDR, DIN and WEN carry 0.35 ns at ss, sf and fs and 0.2 ns at tt and
+ff. MEN and RST_N carry a longest path of 0.5 ns at 1.0 V and 0.35 ns at tt and ff. With these,
+`signoff sim signoff/tac8t.toml macro --corner tt,ss,ff,sf,fs` gave 512 correct bits, no wrong
+wake bit and no wrong address bit at all five corners (schematic). The flow must still report
+the real paths, and the bench will take them then.
+
+## Checkerboard blind to a folded address
+
+The checkerboard word depends only on the parity of the address, and the wake reads use words
+0 and 1, so a decoder that folds word k onto word k + 4 passed every function row. The macro
+bench now ends with a walking-address pass (word 0 at 0x0000, words 1, 2, 4 and 8 written
+0xFFFF, then all five read) and prints macro.address_wrong_bits, held at 0 by the own row
+address_read.
+
+## Keeper removed, margin still met
+
+rbl_margin is taken at the end of a 12.4 ns sense window, which is too short for fifteen leaking
+cells to pull RBL down even with no keeper. On a scratch copy whose sense had no keeper, the
+column bench at ff 1.32 V 125 C gave 573 mV at the end of the window, but -668 mV after a
+released read of 2.5 us (schematic). The column bench therefore prints both, and the own row
+column_rbl_static_margin holds the second at 100 mV or more. With the keeper both figures are
+567 mV, because the keeper holds RBL at VDD.
