@@ -164,7 +164,8 @@ covers it. A finding whose part is not built yet says so, and its part stands in
        and wake reads still pass.
      - Moderate
      - Walking-address pass in the macro bench, scored as ``macro.address_wrong_bits``.
-     - Own row address_read, 0 at every corner.
+     - Own row address_read, 0 at every corner. A scratch copy with the upper predecoder on
+       aq3 twice gave 16 wrong address bits at tt, with function and wake_read still met.
    * - R25
      - With the keeper removed, rbl_margin still passes at the end of the 12.4 ns window, while
        a slow clock reads a stored 0 as 1.

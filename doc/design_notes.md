@@ -115,7 +115,9 @@ The checkerboard word depends only on the parity of the address, and the wake re
 0 and 1, so a decoder that folds word k onto word k + 4 passed every function row. The macro
 bench now ends with a walking-address pass (word 0 at 0x0000, words 1, 2, 4 and 8 written
 0xFFFF, then all five read) and prints macro.address_wrong_bits, held at 0 by the own row
-address_read.
+address_read. On a scratch copy whose upper predecoder took aq3 on both inputs,
+`signoff sim signoff/tac8t.toml macro --corner tt` gave 512 correct bits and no wrong wake bit,
+but 16 wrong address bits, because the write of word 4 landed on word 0 (schematic).
 
 ## Keeper removed, margin still met
 
