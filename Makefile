@@ -6,7 +6,7 @@ TEMP ?= 27
 PYTHON ?= python3
 RUN = $(PYTHON) -m tac8t.rundeck --corner $(CORNER) --vdd $(VDD) --temp $(TEMP)
 
-.PHONY: all ctrl generate snm write read macro leakage power column write_samples crossings pytest signoff test clean
+.PHONY: all ctrl gds generate snm write read macro leakage power column write_samples layout rules crossings pytest signoff test clean
 
 all: ctrl
 
@@ -16,6 +16,12 @@ ctrl: build/rtl/tac8t_ctrl
 build/rtl/tac8t_ctrl: rtl/tac8t_ctrl.sv rtl/tac8t_ctrl_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/tac8t_ctrl_cosim.sv rtl/tac8t_ctrl.sv
+
+# DRAWN COLUMN
+gds: build/gds/tac8t_column.gds
+
+build/gds/tac8t_column.gds: layout/tac8t_column.py
+	$(PYTHON) layout/tac8t_column.py
 
 # GENERATED NETLISTS AND STIMULI
 generate:
@@ -34,18 +40,29 @@ write read macro leakage power column: ctrl
 write_samples:
 	signoff sim signoff/tac8t.toml write --corner sf,fs --at temp=-40,125 --samples 20 --out build/write_samples
 
+# Column drawn, judged on its own, then read in the macro from its extraction
+layout: ctrl gds
+	signoff run signoff/tac8t_column.toml
+	$(PYTHON) -m tac8t.layout_rules build/gds/tac8t_column.gds tac8t_column
+	signoff sim signoff/tac8t.toml read --corner tt --out build/layout_read
+
+rules: gds
+	$(PYTHON) -m tac8t.layout_rules build/gds/tac8t_column.gds tac8t_column
+
 # Shortest bench of each block where the ranges cross, outside CI
-crossings: ctrl
-	signoff sim benches/crossings.toml snm --out build/crossings/snm
-	signoff sim benches/crossings.toml write --out build/crossings/write
+DIAGONAL_OFF = ss_cold_low,ss_cold_high,ff_hot_low,sf_cold,fs_hot
+crossings: ctrl gds
+	signoff sim benches/crossings.toml snm --corner $(DIAGONAL_OFF) --out build/crossings/snm
+	signoff sim benches/crossings.toml write --corner $(DIAGONAL_OFF) --out build/crossings/write
 	signoff sim benches/crossings.toml column --out build/crossings/column
-	signoff sim benches/crossings.toml write_timing --out build/crossings/write_timing
+	signoff sim benches/crossings.toml write_timing --corner $(DIAGONAL_OFF) --out build/crossings/write_timing
 
 # CHECKS THAT CI RUNS
 pytest: ctrl
 	$(PYTHON) -m pytest -q
 
-signoff: ctrl
+signoff: ctrl gds
+	signoff run signoff/tac8t_column.toml
 	signoff run signoff/tac8t.toml
 
 test: pytest signoff

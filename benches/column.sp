@@ -5,6 +5,12 @@ tac8t column: RBL margin of a stored 0 against fifteen leaking cells
 * SUPPLY
 vdd vdd 0 {vdd}
 
+* DRIVERS AND LOADS AROUND THE COLUMN
+* Row drivers, the output register and a second sense stay schematic.
+.include cells/tac8t_row_driver.spice
+.include cells/tac8t_out_reg.spice
+.include cells/tac8t_sense.spice
+
 * CONTROL FROM THE CLOCK EDGES
 * The first read is a 40 MHz cycle, with the sense window closing at the
 * falling edge 12.4 ns after the rising one. The second read keeps CLK
@@ -109,14 +115,41 @@ let out = v(tout)
 write sense_trip.raw vin out
 
 * UNRESOLVED CELLS
+* Written out cell by cell, so that signoff renames each probe for the
+* extracted column.
 let unresolved = 0
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let split = v(xcol.xcell{$k}.q) - v(xcol.xcell{$k}.qb)
-  let last = abs(split[length(split) - 1])
-  if last < 0.8 * vsup
-    let unresolved = unresolved + 1
-  end
-end
+let split = v(xcol.xcell0.q) - v(xcol.xcell0.qb)
+let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let split = v(xcol.xcell1.q) - v(xcol.xcell1.qb)
+let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let split = v(xcol.xcell2.q) - v(xcol.xcell2.qb)
+let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let split = v(xcol.xcell3.q) - v(xcol.xcell3.qb)
+let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let split = v(xcol.xcell4.q) - v(xcol.xcell4.qb)
+let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let split = v(xcol.xcell5.q) - v(xcol.xcell5.qb)
+let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let split = v(xcol.xcell6.q) - v(xcol.xcell6.qb)
+let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let split = v(xcol.xcell7.q) - v(xcol.xcell7.qb)
+let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let split = v(xcol.xcell8.q) - v(xcol.xcell8.qb)
+let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let split = v(xcol.xcell9.q) - v(xcol.xcell9.qb)
+let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let split = v(xcol.xcell10.q) - v(xcol.xcell10.qb)
+let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let split = v(xcol.xcell11.q) - v(xcol.xcell11.qb)
+let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let split = v(xcol.xcell12.q) - v(xcol.xcell12.qb)
+let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let split = v(xcol.xcell13.q) - v(xcol.xcell13.qb)
+let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let split = v(xcol.xcell14.q) - v(xcol.xcell14.qb)
+let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let split = v(xcol.xcell15.q) - v(xcol.xcell15.qb)
+let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
 echo "unresolved_cells = $&unresolved"
 .endc
 .end

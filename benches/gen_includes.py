@@ -14,8 +14,9 @@ PATTERNS = {
 }
 
 
-def cell(j, k):
-    return f"xmacro.xcol{j}.xcell{k}"
+def node(j, k, name):
+    """A cell node as the drawn column's flat extraction names it (xcell5/q is xcell5_q)."""
+    return f"xmacro.xcol{j}.xcell{k}_{name}"
 
 
 def periphery_state():
@@ -33,7 +34,7 @@ def initial_state(words):
         for j in range(BITS):
             one = (word >> j) & 1
             q, qb = ("{vdd}", "0") if one else ("0", "{vdd}")
-            lines.append(f".ic v({cell(j, k)}.q)={q} v({cell(j, k)}.qb)={qb}")
+            lines.append(f".ic v({node(j, k, 'q')})={q} v({node(j, k, 'qb')})={qb}")
     return "\n".join(lines + periphery_state()) + "\n"
 
 
@@ -42,14 +43,14 @@ def initial_fill():
     lines = [NOTE]
     for k in range(ROWS):
         for j in range(BITS):
-            lines.append(f".ic v({cell(j, k)}.q)={{fill*vdd}} v({cell(j, k)}.qb)={{(1-fill)*vdd}}")
+            lines.append(f".ic v({node(j, k, 'q')})={{fill*vdd}} v({node(j, k, 'qb')})={{(1-fill)*vdd}}")
     return "\n".join(lines + periphery_state()) + "\n"
 
 
 def save_cells():
     lines = [NOTE]
     for j in range(BITS):
-        nodes = " ".join(f"v({cell(j, k)}.q) v({cell(j, k)}.qb)" for k in range(ROWS))
+        nodes = " ".join(f"v({node(j, k, 'q')}) v({node(j, k, 'qb')})" for k in range(ROWS))
         lines.append(f".save {nodes}")
     return "\n".join(lines) + "\n"
 
@@ -62,7 +63,7 @@ UNRESOLVED = NOTE + """
 let unresolved = 0
 foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let split = v(xmacro.xcol{$j}.xcell{$k}.q) - v(xmacro.xcol{$j}.xcell{$k}.qb)
+    let split = v(xmacro.xcol{$j}.xcell{$k}_q) - v(xmacro.xcol{$j}.xcell{$k}_qb)
     let last = abs(split[length(split) - 1])
     if last < 0.8 * vsup
       let unresolved = unresolved + 1

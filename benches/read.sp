@@ -22,25 +22,41 @@ rclk clk_s clk 50
 * point where the stack must overcome it. Fifteen unselected stacks
 * holding a 1 leak into a precharged RBL.
 vstk stk 0 {0.65*vdd}
-xstk stk vdd vdd 0 tac8t_read_port
+xstk vdd vdd stk 0 vdd vdd 0 tac8t_cell
 vkeep kp 0 {0.65*vdd}
 xkeep kp 0 vdd tac8t_keeper
 vleak lk 0 {vdd}
-xleak0 lk 0 vdd 0 tac8t_read_port
-xleak1 lk 0 vdd 0 tac8t_read_port
-xleak2 lk 0 vdd 0 tac8t_read_port
-xleak3 lk 0 vdd 0 tac8t_read_port
-xleak4 lk 0 vdd 0 tac8t_read_port
-xleak5 lk 0 vdd 0 tac8t_read_port
-xleak6 lk 0 vdd 0 tac8t_read_port
-xleak7 lk 0 vdd 0 tac8t_read_port
-xleak8 lk 0 vdd 0 tac8t_read_port
-xleak9 lk 0 vdd 0 tac8t_read_port
-xleak10 lk 0 vdd 0 tac8t_read_port
-xleak11 lk 0 vdd 0 tac8t_read_port
-xleak12 lk 0 vdd 0 tac8t_read_port
-xleak13 lk 0 vdd 0 tac8t_read_port
-xleak14 lk 0 vdd 0 tac8t_read_port
+xleak0 vdd vdd lk 0 0 vdd 0 tac8t_cell
+xleak1 vdd vdd lk 0 0 vdd 0 tac8t_cell
+xleak2 vdd vdd lk 0 0 vdd 0 tac8t_cell
+xleak3 vdd vdd lk 0 0 vdd 0 tac8t_cell
+xleak4 vdd vdd lk 0 0 vdd 0 tac8t_cell
+xleak5 vdd vdd lk 0 0 vdd 0 tac8t_cell
+xleak6 vdd vdd lk 0 0 vdd 0 tac8t_cell
+xleak7 vdd vdd lk 0 0 vdd 0 tac8t_cell
+xleak8 vdd vdd lk 0 0 vdd 0 tac8t_cell
+xleak9 vdd vdd lk 0 0 vdd 0 tac8t_cell
+xleak10 vdd vdd lk 0 0 vdd 0 tac8t_cell
+xleak11 vdd vdd lk 0 0 vdd 0 tac8t_cell
+xleak12 vdd vdd lk 0 0 vdd 0 tac8t_cell
+xleak13 vdd vdd lk 0 0 vdd 0 tac8t_cell
+xleak14 vdd vdd lk 0 0 vdd 0 tac8t_cell
+.ic v(xstk.q)={vdd} v(xstk.qb)=0
+.ic v(xleak0.q)={vdd} v(xleak0.qb)=0
+.ic v(xleak1.q)={vdd} v(xleak1.qb)=0
+.ic v(xleak2.q)={vdd} v(xleak2.qb)=0
+.ic v(xleak3.q)={vdd} v(xleak3.qb)=0
+.ic v(xleak4.q)={vdd} v(xleak4.qb)=0
+.ic v(xleak5.q)={vdd} v(xleak5.qb)=0
+.ic v(xleak6.q)={vdd} v(xleak6.qb)=0
+.ic v(xleak7.q)={vdd} v(xleak7.qb)=0
+.ic v(xleak8.q)={vdd} v(xleak8.qb)=0
+.ic v(xleak9.q)={vdd} v(xleak9.qb)=0
+.ic v(xleak10.q)={vdd} v(xleak10.qb)=0
+.ic v(xleak11.q)={vdd} v(xleak11.qb)=0
+.ic v(xleak12.q)={vdd} v(xleak12.qb)=0
+.ic v(xleak13.q)={vdd} v(xleak13.qb)=0
+.ic v(xleak14.q)={vdd} v(xleak14.qb)=0
 
 * SENSE TRIP POINT
 vtrip tin 0 pwl(0 0 57n {vdd})

@@ -18,7 +18,7 @@ rclk clk_s clk 50
 
 .include benches/inc/ic_zeros.inc
 .save v(clk) v(xmacro.wwl15) v(xmacro.pre_w_n) v(xmacro.wblb0) v(xmacro.wbl0)
-.save v(xmacro.xcol0.xcell15.q) v(xmacro.xcol0.xcell15.qb)
+.save v(xmacro.xcol0.xcell15_q) v(xmacro.xcol0.xcell15_qb)
 .include benches/inc/save_cells.inc
 
 .option klu xtrtol=7
@@ -33,8 +33,8 @@ let half = vsup/2
 * From the rising CLK edge before each flip of the written cell to its
 * q crossing VDD/2. The edge is found from the flip itself, because
 * at 1.0 V the hold race can move a write one cycle early.
-meas tran t_flip1 when v(xmacro.xcol0.xcell15.q)=half rise=1
-meas tran t_flip0 when v(xmacro.xcol0.xcell15.q)=half fall=1
+meas tran t_flip1 when v(xmacro.xcol0.xcell15_q)=half rise=1
+meas tran t_flip0 when v(xmacro.xcol0.xcell15_q)=half fall=1
 let edge1 = 5e-9 + 25e-9*floor((t_flip1 - 5e-9)/25e-9)
 let edge0 = 5e-9 + 25e-9*floor((t_flip0 - 5e-9)/25e-9)
 let time_ns = max(t_flip1 - edge1, t_flip0 - edge0)*1e9

@@ -53,8 +53,6 @@ def macro():
         lines.append(f"xwrwl{k} rwld{k} rwl{k} tac8t_wire_wordline")
         lines.append(f"xwwwl{k} wwld{k} wwl{k} tac8t_wire_wordline")
     lines.append("xwrep rep_near rep_far tac8t_wire_wordline")
-    for j in range(BITS):
-        lines.append(f"xwbit{j} wbl{j} wblb{j} rbl{j} tac8t_wire_bitlines")
     for net in ["pre_w_n", "pre_r_n", "rbl_clamp", "wd_en", "sen"]:
         lines.append(f"xw{net} {net} tac8t_wire_across")
     for j in range(BITS):

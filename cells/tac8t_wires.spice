@@ -1,20 +1,15 @@
-* Estimated wire loads, replaced by extraction once a block is drawn.
-* The estimates assume a 3.0 um column pitch and a 2.0 um row pitch,
-* with about 0.13 fF/um on a minimum-width line including coupling.
+* Estimated wire loads between the blocks, at about 0.13 fF/um on a
+* minimum-width line including coupling. The bitlines are drawn with the
+* column and come from its extraction.
 
-* WORDLINE, 48 um of Metal3 across sixteen columns
+* WORDLINE, about 106 um of Metal3 across sixteen columns at 6.6 um
+* Each column's extraction already holds its share of the wordline's
+* capacitance, so the 6 fF here is kept as margin on top of it.
 .subckt tac8t_wire_wordline near far
 cnear near 0 3f
 rwire near far 25
 cfar far 0 3f
 .ends tac8t_wire_wordline
-
-* BITLINES, 32 um of Metal2 each plus the run to the periphery
-.subckt tac8t_wire_bitlines wbl wblb rbl
-cwbl wbl 0 5f
-cwblb wblb 0 5f
-crbl rbl 0 5f
-.ends tac8t_wire_bitlines
 
 * CONTROL LINE ACROSS THE COLUMNS, about 55 um of Metal1 or Metal2
 .subckt tac8t_wire_across n

@@ -97,8 +97,10 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - Read access and RBL margin signed off on the schematic column.
      - Serious
      - The drawn column comes with its own analog configuration and its layout key.
-     - Not built yet. ``tac8t_column_extracted`` stands in the pending list, and the README
-       marks both read figures schematic.
+     - ``signoff/tac8t_column.toml`` (kind analog) with the locked row column_rbl_margin on the
+       extracted column, and the column's layout key in ``signoff/tac8t.toml``, so that the read
+       bench simulates its extraction. signoff's table still labels the two read rows
+       schematic because the periphery has no layout, which stands in the pending list.
    * - R15
      - The hold race simulated without the routed clock tree.
      - Serious
@@ -135,12 +137,15 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - Nothing made signoff use the drawn column.
      - Serious
      - A layout fault that only the extracted column can fail.
-     - Not built yet (layout).
+     - Fault rbl_via (``tests/faults/rbl_via.patch``) in both configurations: it fails
+       read_access in ``signoff/tac8t.toml`` and LVS in ``signoff/tac8t_column.toml``.
    * - R21
      - The layout key breaks probes through tac8t_macro.
      - Serious
-     - Benches probe the extracted names once the column is drawn.
-     - Not built yet (layout).
+     - Benches set and probe cells under the extracted flat names (``xcell5_q``), and the read
+       bench takes the stack and leakage currents from separate schematic cells.
+     - ``unresolved_cells`` = 0 on the extraction at tt in the macro, read, write_timing,
+       leakage and power benches.
    * - R22
      - At ss, sf and fs OPEN reaches the latches through the 0.3 ns tree estimate while ADDR,
        DIN and WEN arrive in 5 ps, so inputs changing 0.3 ns after the edge are latched (264,

@@ -127,3 +127,31 @@ column bench at ff 1.32 V 125 C gave 573 mV at the end of the window, but -668 m
 released read of 2.5 us (schematic). The column bench therefore prints both, and the own row
 column_rbl_static_margin holds the second at 100 mV or more. With the keeper both figures are
 567 mV, because the keeper holds RBL at VDD.
+
+## Read bench lost its current probes under the layout key
+
+With the column's layout key, signoff no longer included tac8t_cell on its own, and the read
+bench stopped at `unknown subckt` on the lone read stacks that measure the stack and leakage
+currents (tac8t_read_port). Fix: those currents come from whole tac8t_cell instances set by
+.ic, which signoff includes from the schematic because the deck places them by name.
+
+## Column bench probes in a loop were not renamed
+
+On the extracted column signoff renamed `.ic` and `.save` probes to the flat names
+(`xcol.xcell15_q`), but not `v(xcol.xcell{$k}.q)` built inside a `foreach`, so the run printed
+no margin. Fix: the unresolved-cell count is written out cell by cell.
+
+## Column bench judged schematic in the analog configuration
+
+The first column configuration listed the row drivers, the output register and the sense as
+cells for their schematics. Kind analog then failed both column rows with "has no layout yet".
+Fix: the column lists its own leaf files as its schematic, and the bench includes the drivers
+and loads around it itself. `signoff run signoff/tac8t_column.toml` then judged both rows on the
+layout, and notes the deck's kit devices that no layout holds.
+
+## RBL via left out at a pair boundary
+
+The planted layout fault leaves out the Via1 that joins the shared RA drain of cells 14 and 15
+to the Metal2 RBL. DRC stays clean. LVS of the column fails with "port rbl lacks 2
+sg13_lv_nmos source/drain", and in a macro read the sense of a stored 1 in word 15 never fires,
+so the read bench prints the 12.7 ns sense window as a lower bound of the access time.
