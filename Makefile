@@ -6,7 +6,7 @@ TEMP ?= 27
 PYTHON ?= python3
 RUN = $(PYTHON) -m tac8t.rundeck --corner $(CORNER) --vdd $(VDD) --temp $(TEMP)
 
-.PHONY: all ctrl gds generate snm write read macro leakage power column write_samples layout rules crossings pytest signoff test clean
+.PHONY: all ctrl gds extracted generate snm write read macro leakage power column write_samples layout rules crossings pytest signoff test clean
 
 all: ctrl
 
@@ -23,6 +23,11 @@ gds: build/gds/tac8t_column.gds
 build/gds/tac8t_column.gds: layout/tac8t_column.py
 	$(PYTHON) layout/tac8t_column.py
 
+extracted: build/extracted/tac8t_column.spice
+
+build/extracted/tac8t_column.spice: build/gds/tac8t_column.gds cells/tac8t_column.spice
+	signoff extract signoff/tac8t_column.toml tac8t_column
+
 # GENERATED NETLISTS AND STIMULI
 generate:
 	$(PYTHON) cells/gen_levels.py
@@ -33,7 +38,10 @@ generate:
 snm: ctrl
 	$(RUN) snm | grep -E '^(hold_mv|read_mv|unresolved_cells) ='
 
-write read macro leakage power column: ctrl
+write column: ctrl
+	$(RUN) $@
+
+read macro leakage power: ctrl extracted
 	$(RUN) $@
 
 # Mismatch on the write margin at the skewed corners, recorded in the datasheet
@@ -56,6 +64,7 @@ crossings: ctrl gds
 	signoff sim benches/crossings.toml write --corner $(DIAGONAL_OFF) --out build/crossings/write
 	signoff sim benches/crossings.toml column --out build/crossings/column
 	signoff sim benches/crossings.toml write_timing --corner $(DIAGONAL_OFF) --out build/crossings/write_timing
+	signoff sim benches/crossings.toml read --corner ff_wcs,ss_bcs --out build/crossings/read
 
 # CHECKS THAT CI RUNS
 pytest: ctrl

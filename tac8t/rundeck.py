@@ -18,6 +18,11 @@ LEAVES = (
     "tac8t_ctrl_io", "tac8t_column",
 )
 
+# The macro benches probe the column's cells under their flat extracted
+# names, so they take the extraction that `make extracted` leaves here.
+EXTRACTED_COLUMN = ROOT / "build" / "extracted" / "tac8t_column.spice"
+SCHEMATIC_COLUMN_BENCHES = ("snm", "write", "column")
+
 # benches that are commands of their own, run as signoff runs them
 COMMANDS = {"leakage": "tac8t.leakage_bench"}
 
@@ -49,7 +54,16 @@ def kit_models() -> Path:
     return models
 
 
-def header(models: Path, corner: str, vdd: float, temp: float, leaves: bool = True) -> str:
+def block_files(bench: str) -> list[Path]:
+    files = [ROOT / "cells" / (leaf + ".spice") for leaf in LEAVES]
+    if bench in SCHEMATIC_COLUMN_BENCHES:
+        return files
+    if not EXTRACTED_COLUMN.is_file():
+        raise SetupError(f"no extracted column {EXTRACTED_COLUMN}; run 'make extracted' first")
+    return [path for path in files if path.stem != "tac8t_column"] + [EXTRACTED_COLUMN]
+
+
+def header(models: Path, corner: str, vdd: float, temp: float, files=()) -> str:
     if corner not in CORNERS:
         raise SetupError(f"unknown corner {corner!r}; use one of {', '.join(CORNERS)}")
     process = corner.split("_")[1]
@@ -70,9 +84,8 @@ def header(models: Path, corner: str, vdd: float, temp: float, leaves: bool = Tr
         f".param vdd={vdd}",
         ".option method=gear",
     ]
-    if leaves:
-        for leaf in LEAVES:
-            lines.append(f".include {ROOT / 'cells' / (leaf + '.spice')}")
+    for path in files:
+        lines.append(f".include {path}")
     return "\n".join(lines) + "\n"
 
 
@@ -87,8 +100,8 @@ def spiceinit(models: Path) -> str:
 
 def run_command(bench: str, models: Path, corner: str, vdd: float, temp: float, folder: Path) -> int:
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(models, corner, vdd, temp, leaves=False))
-    cells = "".join(f".include {ROOT / 'cells' / (leaf + '.spice')}\n" for leaf in LEAVES)
+    (folder / "header.spice").write_text(header(models, corner, vdd, temp))
+    cells = "".join(f".include {path}\n" for path in block_files(bench))
     (folder / "cells.spice").write_text(cells)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder),
                        SIGNOFF_HEADER=str(folder / "header.spice"),
@@ -111,7 +124,7 @@ def run(bench: str, corner: str, vdd: float, temp: float, folder: Path) -> int:
     body = body.replace("$ROOT", str(ROOT))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(models))
-    (folder / "run.sp").write_text(title + "\n" + header(models, corner, vdd, temp) + body)
+    (folder / "run.sp").write_text(title + "\n" + header(models, corner, vdd, temp, block_files(bench)) + body)
 
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,

@@ -35,16 +35,56 @@ The cell holds and writes at every crossing. The lowest figures are the hold SNM
 ## Column
 
 `signoff sim benches/crossings.toml column --out build/crossings/column`, the column bench on
-the schematic column. The window margin is RBL above the trip at the end of a 12.4 ns sense
-window, the static margin the same after a released read of 2.5 us.
+the extracted column. The window margin is RBL above the trip at the end of a 12.4 ns sense
+window, the static margin the same after a released read of 2.5 us. The two last rows set the
+wiring corner against the devices (fast devices with worst-case wiring, slow devices with
+best-case wiring).
 
 | Crossing | Sense trip (mV) | Window margin (mV) | Static margin (mV) |
 |---|---|---|---|
-| ss_cold_low | 530.1 | 467.7 | 467.7 |
-| ss_cold_high | 704.2 | 613.0 | 613.0 |
-| ff_hot_low | 556.4 | 437.5 | 437.5 |
-| sf_cold | 565.5 | 432.1 | 432.1 |
-| fs_hot | 512.1 | 483.9 | 484.0 |
+| ss_cold_low | 530.1 | 468.5 | 468.5 |
+| ss_cold_high | 704.2 | 614.0 | 614.0 |
+| ff_hot_low | 556.4 | 438.3 | 438.4 |
+| sf_cold | 565.5 | 433.0 | 433.0 |
+| fs_hot | 512.1 | 484.5 | 484.6 |
+| ff_wcs, 1.32 V 125 C | 745.2 | 568.9 | 568.9 |
+| ss_bcs, 1.0 V -40 C | 530.1 | 468.5 | 468.5 |
 
 The keeper holds the unselected RBL at VDD at every crossing, so both margins are VDD less the
-trip point.
+trip point. The column's extraction holds capacitance only, taken once from the drawing, so the
+wiring corner does not move these figures. The kit's wiring corners act on its own resistors and
+capacitors, and the column has none.
+
+An earlier run of the same bench on the schematic column gave margins within 1 mV of these.
+
+## Read path
+
+`signoff sim benches/crossings.toml read --corner ff_wcs,ss_bcs --out build/crossings/read`,
+the read bench with the extracted column in the macro.
+
+| Crossing | Access (ns) | CLK to RWL (ns) | RBL margin (mV) | Keeper against stack | Keeper against leakage |
+|---|---|---|---|---|---|
+| ff_wcs, 1.32 V 125 C | 0.66 | 0.40 | 568.1 | 8.1 % | 110 times |
+| ss_bcs, 1.0 V -40 C | 2.03 | 1.10 | 427.2 | 18.2 % | beyond 10^6 times |
+
+Both stay well inside the read rows and the keeper window.
+
+## Timing block
+
+`signoff sim benches/crossings.toml write_timing --corner
+ss_cold_low,ss_cold_high,ff_hot_low,sf_cold,fs_hot --out build/crossings/write_timing`, with the
+extracted column in the macro. The write time runs from the rising CLK edge to the written
+cell's node at VDD/2, and the wordline figure is the far end of the written WWL where the
+restored WBL starts to rise.
+
+| Crossing | Write time (ns) | Far-end WWL at the WBL precharge (mV) |
+|---|---|---|
+| ss_cold_low | 1.55 | 3.1 |
+| ss_cold_high | 0.71 | 5.4 |
+| ff_hot_low | 0.89 | 4.1 |
+| sf_cold | 1.20 | 3.7 |
+| fs_hot | 1.15 | 3.2 |
+
+The timing block orders the wordline off before the WBL precharge at every crossing, against
+the 100 mV bound of the own row wwl_off_at_precharge. No block stopped working or missed a row
+at any crossing, so no new row was added.

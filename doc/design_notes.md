@@ -155,3 +155,10 @@ The planted layout fault leaves out the Via1 that joins the shared RA drain of c
 to the Metal2 RBL. DRC stays clean. LVS of the column fails with "port rbl lacks 2
 sg13_lv_nmos source/drain", and in a macro read the sense of a stored 1 in word 15 never fires,
 so the read bench prints the 12.7 ns sense window as a lower bound of the access time.
+
+## Make targets lost the cells under the extracted names
+
+Once the benches set and probed cells as `xcell5_q`, `make macro` and `make read` on the
+schematic column found none of those nodes. The deck runner behind make now includes the
+column's extraction from `signoff extract` (`make extracted`) for every bench that holds the
+macro, and keeps the schematic column for the snm, write and column benches.
