@@ -41,10 +41,10 @@ SystemVerilog, co-simulated in ngspice through d_cosim and Icarus.
 
 The macro-level figures below are simulated with the drawn column's extraction in the macro,
 and the periphery as schematic with estimated wire loads between the blocks (cells/tac8t_wires.spice).
-The cell figures (SNM, write margin) are from the schematic cell. They come from the clean copy
-that `signoff run signoff/tac8t.toml --only faults` simulates before it plants each fault, which
-runs every bench at every corner (run here on 2026-12-25), and from `signoff run
-signoff/tac8t_column.toml` for the column alone. signoff's own table labels every macro row
+The cell figures (SNM, write margin) are from the schematic cell. They come from the whole sign-off
+run that `make test` ends with (`signoff run signoff/tac8t_column.toml` for the column alone,
+then `signoff run signoff/tac8t.toml`), run in a clean clone on 2026-12-25. It took 25 minutes
+on 8 cores. signoff's own table labels every macro row
 "schematic", because the periphery has no layout; that label stands in the pending list.
 
 | Row | Limit | Figure | Where | Netlist |

@@ -7,10 +7,8 @@ extraction in the macro. The cell benches (SNM, write margin) and the periphery 
 interface, timing, decoder, output registers) are schematic, with estimated wire loads between
 the blocks. Each figure names the run that made it.
 
-Most figures come from the clean copy that the faults check of
-`signoff run signoff/tac8t.toml --only faults` simulates before it plants each fault (run on
-2026-12-25). That copy runs every bench of the configuration at every corner, and is called the
-sign-off run below.
+Most figures come from the whole sign-off run that `make test` ends with, `signoff run
+signoff/tac8t.toml`, run in a clean clone on 2026-12-25 and called the sign-off run below.
 
 ## Bit cell
 
