@@ -6,7 +6,7 @@ TEMP ?= 27
 PYTHON ?= python3
 RUN = $(PYTHON) -m tac8t.rundeck --corner $(CORNER) --vdd $(VDD) --temp $(TEMP)
 
-.PHONY: all ctrl gds extracted generate snm write read macro leakage power column write_samples layout rules crossings pytest signoff test clean
+.PHONY: all ctrl gds extracted generate snm write read macro leakage power column write_samples layout rules crossings logic pytest signoff test clean
 
 all: ctrl
 
@@ -65,6 +65,10 @@ crossings: ctrl gds
 	signoff sim benches/crossings.toml column --out build/crossings/column
 	signoff sim benches/crossings.toml write_timing --corner $(DIAGONAL_OFF) --out build/crossings/write_timing
 	signoff sim benches/crossings.toml read --corner ff_wcs,ss_bcs --out build/crossings/read
+
+# CONTROL TESTBENCH AND RESET TEST IN ICARUS
+logic:
+	signoff sim signoff/tac8t.toml logic --out build/logic
 
 # CHECKS THAT CI RUNS
 pytest: ctrl
