@@ -1,10 +1,15 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
-VDD ?= 1.2
 CORNER ?= mos_tt
-TEMP ?= 27
+VDD ?=
+TEMP ?=
 PYTHON ?= python3
-RUN = $(PYTHON) -m tac8t.rundeck --corner $(CORNER) --vdd $(VDD) --temp $(TEMP)
+
+# CORNER=mos_ss VDD=1.0 TEMP=-40 becomes --corner ss --at vdd=1.0 --at temp=-40. Without VDD or
+# TEMP the corner's own supply and temperature stand.
+SIM_CORNER = $(patsubst mos_%,%,$(CORNER))
+AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+SIM = signoff sim signoff/tac8t.toml
 
 .PHONY: all ctrl gds extracted generate snm write read macro leakage power column write_samples layout rules crossings logic pytest signoff test clean
 
@@ -35,14 +40,14 @@ generate:
 	$(PYTHON) benches/gen_macro.py
 
 # BENCHES AT ONE CORNER
-snm: ctrl
-	$(RUN) snm | grep -E '^(hold_mv|read_mv|unresolved_cells) ='
+snm write: ctrl
+	$(SIM) $@ --corner $(SIM_CORNER) $(AT) --out build/make/$@
 
-write column: ctrl
-	$(RUN) $@
+read macro leakage power: ctrl gds
+	$(SIM) $@ --corner $(SIM_CORNER) $(AT) --out build/make/$@
 
-read macro leakage power: ctrl extracted
-	$(RUN) $@
+column: ctrl gds
+	signoff sim signoff/tac8t_column.toml column --corner $(SIM_CORNER) $(AT) --out build/make/column
 
 # Mismatch on the write margin at the skewed corners, recorded in the datasheet
 write_samples:

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from .printed import FigureError, read_figures, require
-from .rundeck import SetupError, kit_models, spiceinit
+from .kit import SetupError, kit_models, spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "leakage.sp"

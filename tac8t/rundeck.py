@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .kit import SetupError, kit_models, spiceinit
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
 
@@ -37,21 +39,6 @@ POST = {
 
 
 FIGURE = re.compile(r"^[a-z][a-z0-9_]* = [-+0-9.eE]+$")
-
-
-class SetupError(RuntimeError):
-    pass
-
-
-def kit_models() -> Path:
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SetupError("PDK_ROOT is not set; it must point at the folder holding ihp-sg13g2")
-    models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not (models / "models" / "cornerMOSlv.lib").is_file():
-        raise SetupError(f"the IHP SG13G2 kit is not installed under {pdk_root} "
-                         f"(no {models / 'models' / 'cornerMOSlv.lib'})")
-    return models
 
 
 def block_files(bench: str) -> list[Path]:
@@ -86,15 +73,6 @@ def header(models: Path, corner: str, vdd: float, temp: float, files=()) -> str:
     ]
     for path in files:
         lines.append(f".include {path}")
-    return "\n".join(lines) + "\n"
-
-
-def spiceinit(models: Path) -> str:
-    osdi = models / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-        lines.append(f"osdi {osdi / name}")
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     return "\n".join(lines) + "\n"
 
 
