@@ -11,7 +11,7 @@ SIM_CORNER = $(patsubst mos_%,%,$(CORNER))
 AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SIM = signoff sim signoff/tac8t.toml
 
-.PHONY: all ctrl gds extracted generate snm write read macro leakage power column write_samples layout rules crossings logic pytest signoff test clean
+.PHONY: all ctrl gds extracted generate snm write read macro leakage power column write_samples layout rules crossings logic model setup_hold pytest signoff test clean
 
 all: ctrl
 
@@ -74,6 +74,15 @@ crossings: ctrl gds
 # CONTROL TESTBENCH AND RESET TEST IN ICARUS
 logic:
 	signoff sim signoff/tac8t.toml logic --out build/logic
+
+# READ-PATH MODEL AT ONE CORNER, THEN ITS FIT OVER SUPPLY, TEMPERATURE AND SNM SPREAD
+model: ctrl gds
+	$(SIM) model --corner $(SIM_CORNER) $(AT) --out build/make/model
+	$(PYTHON) -m model.fit
+
+# SETUP AND HOLD OF ADDR, DIN, WEN AND MEN AT SS AND FF, OUTSIDE CI
+setup_hold: ctrl gds
+	SETUP_HOLD_JOBS=2 signoff sim benches/setup_hold.toml setup_hold --corner ss,ff --out build/setup_hold
 
 # CHECKS THAT CI RUNS
 pytest: ctrl

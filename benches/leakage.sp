@@ -1,9 +1,10 @@
 tac8t standby leakage, one stored state
 
 * CONTROL LOGIC
-* The control draws no current through d_cosim, so its standard cells
-* are not part of this figure until the synthesised netlist replaces it.
-.model tac8t_ctrl_sim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/tac8t_ctrl"] delay={ctrl_latch_delay})
+* d_cosim draws no current, so the routed control on the kit's standard
+* cells takes its place here. $MACRO_GATES is tac8t_macro with that
+* netlist in the control's seat, written by tac8t.leakage_bench.
+.include $STDCELLS
 
 .csparam vsup={vdd}
 
@@ -18,7 +19,29 @@ vdd vdd 0 {vdd}
 vclk clk_s 0 0
 rclk clk_s clk 50
 .include benches/inc/standby_stimulus.inc
-.include benches/inc/dut.inc
+
+* MACRO WITH ITS DOUT PIN LOADS
+.include cells/tac8t_wires.spice
+.include $MACRO_GATES
+xmacro clk men wen rst_n a3 a2 a1 a0
++ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 tac8t_macro
+cq15 q15 0 10f
+cq14 q14 0 10f
+cq13 q13 0 10f
+cq12 q12 0 10f
+cq11 q11 0 10f
+cq10 q10 0 10f
+cq9 q9 0 10f
+cq8 q8 0 10f
+cq7 q7 0 10f
+cq6 q6 0 10f
+cq5 q5 0 10f
+cq4 q4 0 10f
+cq3 q3 0 10f
+cq2 q2 0 10f
+cq1 q1 0 10f
+cq0 q0 0 10f
 
 .include benches/inc/ic_fill.inc
 .save i(vdd) v(xmacro.rbl0)

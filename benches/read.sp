@@ -18,12 +18,13 @@ rclk clk_s clk 50
 .include benches/inc/ic_read.inc
 
 * DEVICE CURRENTS
-* Stack and keeper meet at RBL = 0.65 VDD with the keeper fully on, the
-* point where the stack must overcome it. Fifteen unselected stacks
+* Stack and keeper are ramped with the trip sweep below, and
+* tac8t.read_bench compares them at the sense trip with the keeper fully
+* on, where the stack must overcome it. Fifteen unselected stacks
 * holding a 1 leak into a precharged RBL.
-vstk stk 0 {0.65*vdd}
+vstk stk 0 pwl(0 0 57n {vdd})
 xstk vdd vdd stk 0 vdd vdd 0 tac8t_cell
-vkeep kp 0 {0.65*vdd}
+vkeep kp 0 pwl(0 0 57n {vdd})
 xkeep kp 0 vdd tac8t_keeper
 vleak lk 0 {vdd}
 xleak0 vdd vdd lk 0 0 vdd 0 tac8t_cell
@@ -118,17 +119,6 @@ end
 echo "dout_dip_mv = $&dout_dip_mv"
 echo "dout0_bump_mv = $&dout0_bump_mv"
 
-* CURRENTS
-let stack_ua = -i(vstk)[0]*1e6
-let keeper_ua = i(vkeep)[0]*1e6
-let leak15_na = -i(vleak)[0]*1e9
-let keeper_stack_pct = 100*keeper_ua/stack_ua
-let keeper_leak_ratio = keeper_ua*1000/leak15_na
-echo "stack_ua = $&stack_ua"
-echo "keeper_ua = $&keeper_ua"
-echo "leak15_na = $&leak15_na"
-echo "keeper_stack_pct = $&keeper_stack_pct"
-echo "keeper_leak_ratio = $&keeper_leak_ratio"
 
 * WAVEFORMS OF THE READ OF A 1, for the datasheet plot
 let clk = v(clk)
@@ -158,7 +148,10 @@ let rbl14 = v(xmacro.rbl14)
 write rbl_hold.raw sen rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14
 let vin = v(tin)
 let out = v(tout)
-write sense_trip.raw vin out
+let stack = -i(vstk)
+let keeper = i(vkeep)
+let leak = -i(vleak)
+write sense_trip.raw vin out stack keeper leak
 .endc
 
 .include benches/inc/unresolved.inc

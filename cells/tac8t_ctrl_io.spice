@@ -9,18 +9,19 @@
 * Q transition of the same cell at 1 fF, scaled alike at 1.0 V
 .param ctrl_out_edge = {vdd > 1.26 ? 16p : (vdd > 1.1 ? 23p : 45p)}
 
-* OPEN carries the insertion delay of the routed clock tree, estimated until the flow reports it.
-.param ctrl_open_delay = {vdd < 1.1 ? 0.3n : 0.15n}
+* ROUTED PATHS OF THE CONTROL
+* From the control's flow (`signoff sim signoff/tac8t.toml flow`, tac8t/flow_bench.py), each at the
+* Liberty corner of its supply: slow with the 1.0 V derate at ss, sf and fs, typical at tt, fast at
+* ff. OPEN carries the latest insertion delay of the clock tree.
+.param ctrl_open_delay = {vdd > 1.26 ? 0.155n : (vdd > 1.1 ? 0.219n : 0.403n)}
 
-* HOLD BUDGET OF THE PIN PATHS
-* The routed path from any input pin to its latch must be longer than the tree delay plus 50 ps,
-* so that a pin changing 0.3 ns after the rising edge still misses the closing latch. ADDR, DIN
-* and WEN carry that shortest path until the flow reports the real one.
-.param ctrl_hold_path_delay = {vdd < 1.1 ? 0.35n : 0.2n}
+* ADDR, DIN and WEN carry the shortest routed path of any of them, which is the hold race. The
+* flow's hold repair pads every pin to the tree delay plus 50 ps at least.
+.param ctrl_hold_path_delay = {vdd > 1.26 ? 0.241n : (vdd > 1.1 ? 0.354n : 0.569n)}
 
-* MEN and RST_N carry their longest path, above the hold budget, because they launch the RBL
-* restore and so set the setup time.
-.param ctrl_setup_path_delay = {vdd < 1.1 ? 0.5n : 0.35n}
+* MEN and RST_N carry the longest routed path of either, because they launch the RBL restore and
+* so set the setup time.
+.param ctrl_setup_path_delay = {vdd > 1.26 ? 0.408n : (vdd > 1.1 ? 0.604n : 1.197n)}
 
 .subckt tac8t_ctrl_io open rst_n men wen a3 a2 a1 a0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
@@ -97,8 +98,6 @@ aout_dq1 [dq1_d] [%vd(dq1_dac vss)] level_dac
 aout_dq0 [dq0_d] [%vd(dq0_dac vss)] level_dac
 
 * OUTPUT BUFFERS
-* Two inverters drive about 30 fF of gate and wire load. The second is four times the first, for
-* a stage fanout of about 3.
 xbuf_men_q men_q_dac men_q vdd vss tac8t_ctrl_buffer
 xbuf_read_q read_q_dac read_q vdd vss tac8t_ctrl_buffer
 xbuf_write_q write_q_dac write_q vdd vss tac8t_ctrl_buffer
@@ -124,10 +123,3 @@ xbuf_dq1 dq1_dac dq1 vdd vss tac8t_ctrl_buffer
 xbuf_dq0 dq0_dac dq0 vdd vss tac8t_ctrl_buffer
 
 .ends tac8t_ctrl_io
-
-.subckt tac8t_ctrl_buffer in out vdd vss
-xn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u
-xp1 mid in vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-xn2 out mid vss vss sg13_lv_nmos w=2.0u l=0.13u
-xp2 out mid vdd vdd sg13_lv_pmos w=4.0u l=0.13u
-.ends tac8t_ctrl_buffer

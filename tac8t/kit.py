@@ -28,3 +28,26 @@ def spiceinit(models: Path, root: Path = ROOT) -> str:
         lines.append(f"osdi {osdi / name}")
     lines.append(f"setcs sourcepath = ( $sourcepath '{root}' )")
     return "\n".join(lines) + "\n"
+
+
+def header(models: Path, corner: str, vdd: float, temp: float, files=()) -> str:
+    """A corner of the kit for decks that signoff does not build, such as the flow's derate chain."""
+    process = corner.split("_")[1]
+    passives = {"ss": "wcs", "ff": "bcs"}.get(process, "typ")
+    diode = process if process in ("ss", "ff") else "tt"
+    lib = models / "models"
+    lines = [
+        f"* run at {process}, {vdd} V, {temp} C",
+        f".lib {lib / 'cornerMOSlv.lib'} {corner}",
+        f".lib {lib / 'cornerMOShv.lib'} {corner}",
+        f".lib {lib / 'cornerRES.lib'} res_{passives}",
+        f".lib {lib / 'cornerCAP.lib'} cap_{passives}",
+        f".lib {lib / 'cornerHBT.lib'} hbt_{passives}",
+        f".lib {lib / 'cornerDIO.lib'} dio_{diode}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        ".option method=gear",
+    ]
+    for path in files:
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"

@@ -1,6 +1,7 @@
 """Standby leakage, the worse of all ones and all zeros, as a signoff command bench."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +11,7 @@ from .kit import SetupError, kit_models, spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "leakage.sp"
+MACRO = ROOT / "cells" / "tac8t_macro.spice"
 STATES = {"ones": 1, "zeros": 0}
 
 
@@ -17,18 +19,40 @@ class BenchError(RuntimeError):
     pass
 
 
-def deck(fill: int) -> str:
+def stdcells() -> Path:
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise BenchError(f"no standard-cell SPICE at {path}")
+    return path
+
+
+def macro_with_gates(folder: Path) -> Path:
+    """tac8t_macro with the routed control in place of the co-simulated one."""
+    text, count = re.subn(r"(?m)^(xctrl .*) tac8t_ctrl_io$", r"\1 tac8t_ctrl_gates", MACRO.read_text())
+    if count != 1:
+        raise BenchError(f"{MACRO}: the control instance xctrl ... tac8t_ctrl_io was found {count} times")
+    path = folder / "tac8t_macro_gates.spice"
+    path.write_text(text)
+    return path
+
+
+def deck(fill: int, folder: Path) -> str:
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     title, body = DECK.read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
-    body = body.replace(".param fill=1", f".param fill={fill}")
+    for name, value in ((".param fill=1", f".param fill={fill}"),
+                        ("$STDCELLS", str(stdcells())),
+                        ("$MACRO_GATES", str(macro_with_gates(folder)))):
+        if name not in body:
+            raise BenchError(f"{DECK}: no {name} to fill in")
+        body = body.replace(name, value)
     return f"{title}\n{header}\n.include {netlist}\n{body}"
 
 
 def run_state(name: str, fill: int, folder: Path) -> dict[str, float]:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(kit_models()))
-    (folder / "run.sp").write_text(deck(fill))
+    (folder / "run.sp").write_text(deck(fill, folder))
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT).returncode

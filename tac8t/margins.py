@@ -62,6 +62,19 @@ def sense_trip(vin, vout, vdd) -> float:
     return float(vin[first] + fraction * (vin[second] - vin[first]))
 
 
+def current_at(vin, current, level) -> float:
+    """A swept current where its sweep voltage passes level, interpolated."""
+    vin, current = as_vectors(vin=vin, current=current)
+    level = float(level)
+    if not math.isfinite(level):
+        raise MeasurementError(f"level must be a finite voltage, is {level}")
+    if not np.all(np.diff(vin) > 0):
+        raise MeasurementError("vin must rise point by point")
+    if not vin[0] <= level <= vin[-1]:
+        raise MeasurementError(f"level {level:g} V is outside the sweep {vin[0]:g} to {vin[-1]:g} V")
+    return float(np.interp(level, vin, current))
+
+
 # READ BITLINE MARGIN
 
 def rbl_margin(time, rbl, window, trip, vdd) -> float:

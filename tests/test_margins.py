@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tac8t.margins import rbl_margin, sense_trip, worst_write_margin, write_margin
+from tac8t.margins import current_at, rbl_margin, sense_trip, worst_write_margin, write_margin
 from tac8t.snm import MeasurementError
 
 VDD = 1.2
@@ -105,3 +105,23 @@ def test_rbl_window_failures():
         rbl_margin(TIME[::-1], rbl, sense_window(), 0.78, VDD)
     with pytest.raises(MeasurementError, match="differ in length"):
         rbl_margin(TIME, rbl[:50], sense_window(), 0.78, VDD)
+
+
+# CURRENT AT THE TRIP POINT
+
+def test_current_at_interpolates_a_known_line():
+    vin = np.linspace(0.0, 1.2, 121)
+    current = 2e-6 + 10e-6 * vin
+    assert current_at(vin, current, 0.655) == pytest.approx(8.55e-6, rel=1e-9)
+
+
+def test_current_at_rejects_a_level_outside_the_sweep():
+    vin = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(MeasurementError):
+        current_at(vin, vin, 1.2)
+
+
+def test_current_at_rejects_a_sweep_that_turns_back():
+    vin = np.array([0.0, 0.5, 0.4, 1.0])
+    with pytest.raises(MeasurementError):
+        current_at(vin, vin, 0.45)

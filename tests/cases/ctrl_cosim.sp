@@ -6,6 +6,7 @@ tac8t_ctrl_io: latch, hold, reset and delay check through d_cosim
 .option method=gear reltol=1e-4
 
 .include cells/tac8t_ctrl_io.spice
+.include cells/tac8t_ctrl_buffer.spice
 .model tac8t_ctrl_sim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/tac8t_ctrl"] delay={ctrl_latch_delay})
 
 .csparam vsup={vdd}
@@ -25,8 +26,8 @@ vopen open_source 0 pulse({vdd} 0 4n 100p 100p 3.9n 8n)
 ropen open_source open 50
 
 * CONTROL PINS
-vrst_n rst_n_source 0 pwl(0 {vdd} 13n {vdd} 13.1n 0 18n 0 18.1n {vdd})
-vmen men_source 0 pwl(0 {vdd} 4.3n {vdd} 4.4n 0 10n 0 10.1n {vdd})
+vrst_n rst_n_source 0 pwl(0 {vdd} 13n {vdd} 13.1n 0 17.2n 0 17.3n {vdd})
+vmen men_source 0 pwl(0 {vdd} 4.3n {vdd} 4.4n 0 9n 0 9.1n {vdd})
 vwen wen_source 0 pwl(0 0 4.3n 0 4.4n {vdd} 12.3n {vdd} 12.4n 0 20.3n 0 20.4n {vdd})
 rrst_n rst_n_source rst_n 50
 rmen men_source men 50
@@ -166,7 +167,7 @@ meas tran open_rise when v(open)=$&high rise=1
 meas tran men_rise when v(men)=$&high rise=1
 meas tran aq3_rise when v(xctrl.aq3_dac)=$&half rise=1 from=8n
 meas tran aq2_fall when v(xctrl.aq2_dac)=$&half fall=1 from=8n
-meas tran men_q_rise when v(xctrl.men_q_dac)=$&half rise=1 from=10n
+meas tran men_q_rise when v(xctrl.men_q_dac)=$&half rise=1 from=9n
 meas tran men_q_reset when v(xctrl.men_q_dac)=$&half fall=1 from=16n
 meas tran open_reset when v(open)=$&high rise=2
 meas tran aq3_pin_rise when v(aq3)=$&half rise=1 from=8n

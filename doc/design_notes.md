@@ -162,3 +162,68 @@ Once the benches set and probed cells as `xcell5_q`, `make macro` and `make read
 schematic column found none of those nodes. The deck runner behind make now includes the
 column's extraction from `signoff extract` (`make extracted`) for every bench that holds the
 macro, and keeps the schematic column for the snm, write and column benches.
+
+## Flow's hold slack cancelled OPEN's latency in its own SDC copies
+
+OpenSTA's `write_sdc` drops `-source_latency_included` from the input delays, and the stock
+flow's `write_ref_sdc.tcl` recreates the OPEN clock without its waveform at global routing. Every
+SDC that the flow writes after that point, 6_final.sdc too, therefore times hold with L cancelled
+(R17) and OPEN's edges in the wrong place.
+
+Fix: flow/post_cts.tcl and flow/corner_timing.tcl read flow/constraint.sdc itself before each
+repair and in each corner's timing session. No step times from a written SDC.
+
+## Latch setup slack read exactly zero
+
+The control's latches borrow time, so OpenSTA gives every D pin a setup slack of 0 ns at every
+corner, which says nothing about the margin.
+
+Fix: tac8t/flow_bench.py reports the borrow margin (maximum time borrow less the borrow taken)
+as setup_slack_ns. Hold repair runs with `-allow_setup_violations`, because the zero slack
+otherwise blocked every pad.
+
+## Hold padding made MEN's path 1.2 ns at 1.0 V
+
+Meeting the hold budget at the fast corner (tree delay plus 50 ps, 0.2 ns) takes a hold margin
+of 0.25 ns in the flow. The same pads are 2.5 times slower at the slow corner with the 1.0 V
+derate, so MEN's longest path became 1.20 ns and RST_N's 0.92 ns, against the 0.5 ns that the
+bridges had carried. The delay cells sg13g2_dlygate4sd2_1 and sd3_1 are kept out of the repair,
+because sd3_1 alone put 0.63 ns on MEN at the slow corner.
+
+The longer path eats into the 2 ns setup of MEN and RST_N, which must still cover the RBL restore
+after idle. With the flow's paths in the bridges, the macro bench still reads no wrong wake bit
+(recorded in the datasheet with its run).
+
+## Control leakage seven times its budget
+
+The routed control on the kit's standard cells draws 181 nA at ff 1.32 V 27 C (0.71 nA a bit)
+against 0.1 nA a bit in the plan. The 46 hold pads take about 69 nA, the 46 port buffers 39 nA
+and the 22 latches 49 nA. The macro's standby leakage rose from 0.78 to 1.49 nA a bit, still
+under the 2 nA limit, and the stretch row at 125 C rose from 19.9 to 36.9 nA a bit and is now
+missed. We left it so: fewer pads would break the hold budget at the fast corner.
+
+## Keeper window read away from the trip point
+
+The read bench compared keeper and stack currents at RBL = 0.65 VDD, the plan's trip point, but
+the skewed inverter trips at 0.53 to 0.58 VDD. At sf 1.0 V -40 C the keeper is 20.2 % of the
+stack at 0.65 VDD and 21.9 % at the real trip (579 mV).
+
+Fix: the stack and keeper are ramped with the trip sweep, and tac8t/read_bench.py takes both
+currents where the sweep crosses the measured trip point.
+
+## Model's row term taken at wordline mid-swing
+
+With t_row measured to RWL at VDD/2, the model read 7.7 % fast at tt against the transistor read,
+because the stack only conducts strongly once RWL is well above its threshold.
+
+Fix: t_row is measured to the RWL level at which the stack carries half its full current (828 mV
+at tt 1.2 V), from the same DC block run as the currents.
+
+## Keeper fault leaves the transistor read unchanged
+
+The planted keeper fault widens the keeper in the schematic cell tac8t_sense. The macro
+simulates the drawn column, whose keeper is unchanged, so the transistor read access does not
+move (1.567 ns at sf 1.0 V -40 C). The read bench's separate keeper and the model's block runs do
+see it: keeper_stack rose to 63.0 % (taken at 0.65 VDD, before the read bench moved to the trip point), the model's keeper current from 5.83 to 18.24 uA and its
+access from 1.517 to 2.461 ns (model bench and read bench on a patched copy, `signoff sim
+signoff/tac8t.toml model --corner sf --at temp=-40`).
