@@ -20,7 +20,9 @@ rclk clk_s clk 50
 .save v(xmacro.wwl4) v(xmacro.wwl5) v(xmacro.wblb0) v(xmacro.wbl1) v(xmacro.wbl0) v(xmacro.wblb1)
 .include benches/inc/save_cells.inc
 
-.option klu xtrtol=7
+* With the flow's pin paths in the bridges, the fs run stopped on a
+* "timestep too small" at 756.6 ns with xtrtol=7; xtrtol=5 runs through.
+.option klu xtrtol=5
 .tran 0.5n {tstop}
 
 .control

@@ -41,18 +41,23 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - Moderate
      - Every bridge delay and edge is set from the kit's latch delay at each supply, dac
        bridges drive transistor buffers on VDD, adc thresholds are 0.3 and 0.7 VDD.
-     - ``tests/test_ctrl_cosim.py`` at tt and ss, and the function rows. The setup and hold
-       sweep around both edges is not run yet.
+     - ``tests/test_ctrl_cosim.py`` at tt and ss, the function rows, and the setup and hold
+       sweep of ADDR, DIN, WEN and MEN at ss and ff (``make setup_hold``, recorded in the
+       datasheet), with the flow's paths in the bridges.
    * - R5
      - The control is timed at 1.08 V, above the 1.0 V floor.
      - Moderate
      - An extra slow-corner derate from a kit cell chain at 1.0 V.
-     - Not built yet (flow).
+     - The flow bench's derate chain (sg13g2_dllrq_1, inv_1 and nand2_1 at ss 1.0 V, -40 C and
+       125 C, against 1.08 V 125 C), whose slow-down is added to the slow corner's 5 % derate,
+       and the rows flow_setup_slack and flow_hold_slack.
    * - R6
      - The leakage row left out the control logic.
      - Moderate
      - The leakage bench takes the synthesised control once the flow exists.
-     - Not built yet. The leakage bench says that d_cosim draws no current.
+     - Leakage bench with the routed control on the kit's standard-cell SPICE
+       (``cells/tac8t_ctrl_gates.spice``, generated from the flow's netlist by
+       ``flow/gates_to_spice.py``), rows leakage and leakage_hot.
    * - R7
      - Cells and latches starting at their trip point.
      - Moderate
@@ -62,9 +67,9 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - An asynchronous reset in the middle of a write leaves a half-written word.
      - Moderate
      - RST_N acts at the MEN latch input, so it takes effect in the next low phase.
-     - ``tests/test_ctrl_cosim.py`` (reset with OPEN low and high). The macro bench asserts
-       RST_N in idle and read cycles. Reset in a write phase and the Icarus reset test are
-       not built yet.
+     - ``tests/test_ctrl_cosim.py`` (reset with OPEN low and high), the macro bench with RST_N
+       in idle and read cycles, the logic bench's directed cases (RST_N dropped during a closed
+       read or write phase, row logic_bench) and the Icarus reset test (row logic_reset).
    * - R9
      - WBL precharge overlapped the end of a write.
      - Moderate
@@ -76,7 +81,8 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - The planted logic fault sat in a transistor block.
      - Moderate
      - The logic fault is planted in the control RTL.
-     - Not built yet (logic bench and faults).
+     - Fault latch_polarity (``tests/faults/latch_polarity.patch``, latches transparent while
+       OPEN is low) on ``rtl/tac8t_ctrl.sv``, which the logic bench must fail.
    * - R11
      - The macro run's CPU time.
      - Moderate
@@ -108,7 +114,8 @@ covers it. A finding whose part is not built yet says so, and its part stands in
        above), the pins their shortest path, and OPEN is taken from the CLK pin by a single
        gate.
      - Macro bench at every corner with the hold budget of R22 on the pin paths (function,
-       wake_read and address_read met at all five). The flow's hold check is not built yet.
+       wake_read and address_read met at all five), and row flow_hold_slack under the
+       constraints of R17. The bridges carry the flow's tree delay and pin paths (R22).
    * - R16
      - A read straight after reset release returns 1 for a stored 0.
      - Serious
@@ -122,7 +129,10 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - The flow's hold check cancels OPEN's source latency.
      - Serious
      - Minimum input delay referred to OPEN with -source_latency_included.
-     - Not built yet (flow).
+     - Row flow_hold_slack, with each corner timed in its own session with its own L
+       (``flow/constraint.sdc``, ``flow/corner_timing.tcl``). The flow bench prints the hand
+       figure 0.3 + d_pin - L - T - t_hold for the pin wen at the slow corner beside the flow's
+       slack and fails when they differ by more than 1 ps.
    * - R18
      - The reads after reset and idle gated nothing.
      - Serious
@@ -151,19 +161,23 @@ covers it. A finding whose part is not built yet says so, and its part stands in
        DIN and WEN arrive in 5 ps, so inputs changing 0.3 ns after the edge are latched (264,
        240 and 240 of 512 bits).
      - Serious
-     - Every pin path carries a hold budget of the tree estimate plus 50 ps: 0.35 ns at ss, sf
-       and fs, 0.2 ns at tt and ff, in ``cells/tac8t_ctrl_io.spice``.
+     - Every pin path carries a hold budget of the tree delay plus 50 ps, which the flow's hold
+       repair meets on every input, and the bridges in ``cells/tac8t_ctrl_io.spice`` carry the
+       flow's paths.
      - Rows function, wake_read and wwl_off_at_precharge, met at all five corners
        (``signoff sim signoff/tac8t.toml macro --corner tt,ss,ff,sf,fs``, schematic: 512 bits,
-       no wrong wake bit). The flow's reported pin paths are not built yet.
+       no wrong wake bit). The bridges now carry the flow's shortest ADDR, DIN and WEN path
+       (0.569, 0.354 and 0.241 ns at the slow, typical and fast corners) against its tree
+       delay (0.403, 0.219 and 0.155 ns), and the same rows hold at every corner.
    * - R23
      - MEN and RST_N with a 0.3 ns path race the still-open latch too, so a MEN falling during a
        read clamps every RBL and DOUT reads 0xFFFF.
      - Serious
-     - MEN and RST_N carry a longest path of 0.5 ns at 1.0 V and 0.35 ns at tt and ff, above
-       the hold budget.
-     - The wake reads at every corner (row wake_read). The flow's hold constraint on all five
-       inputs is not built yet.
+     - MEN and RST_N get the same hold budget and carry their longest routed path in the
+       bridges.
+     - The wake reads at every corner (row wake_read), now with the flow's longest MEN and
+       RST_N path in the bridges (1.197, 0.604 and 0.408 ns at the slow, typical and fast
+       corners), and row flow_hold_slack, whose constraint covers all five inputs.
    * - R24
      - A predecoder wired to aq3 twice folds words k and k + 4 together, and the checkerboard
        and wake reads still pass.
@@ -188,4 +202,6 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - Model agreement could pass on parameters copied from the read run it is compared with.
      - Moderate
      - Every model parameter from its own block bench.
-     - Not built yet (model).
+     - Row model_agreement at every corner. The model bench (``model/bench.py``) simulates each
+       block deck under ``benches/model/`` at the corner and prints every parameter beside the
+       transistor read.

@@ -9,7 +9,7 @@ import numpy as np
 from tac8t.margins import sense_trip
 from tac8t.printed import FigureError, read_figures, require
 from tac8t.rawfile import RawFileError, read_raw
-from tac8t.kit import SetupError, kit_models, spiceinit
+from tac8t.kit import SetupError, run_ngspice
 from tac8t.snm import MeasurementError
 
 from .read_path import BlockFigures, ModelError, access_ns, rbl_ns
@@ -39,18 +39,12 @@ def build_deck(path: Path, params: dict[str, str] | None = None) -> str:
 
 
 def simulate(name: str, text: str, folder: Path) -> str:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(kit_models()))
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
-    print(f"ran {name} in {folder}, exit status {status}", flush=True)
-    log_text = (folder / "run.log").read_text(errors="replace")
-    broken = [line for line in log_text.splitlines()
-              if line.startswith("Error") or "error:" in line or "mismatched XSPICE" in line]
-    if status != 0 or broken:
-        raise BenchError(f"{name}: ngspice failed in {folder} ({broken[:1] or status})")
+    try:
+        log_text = run_ngspice(folder, text)
+    except SetupError as error:
+        print(f"ran {name} in {folder}: failed", flush=True)
+        raise BenchError(f"{name}: {error}") from None
+    print(f"ran {name} in {folder}, exit status 0", flush=True)
     return log_text
 
 

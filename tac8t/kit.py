@@ -1,6 +1,7 @@
 """Kit paths and the ngspice start-up file for the project's command benches."""
 
 import os
+import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,6 +29,22 @@ def spiceinit(models: Path, root: Path = ROOT) -> str:
         lines.append(f"osdi {osdi / name}")
     lines.append(f"setcs sourcepath = ( $sourcepath '{root}' )")
     return "\n".join(lines) + "\n"
+
+
+def run_ngspice(folder: Path, deck: str) -> str:
+    """Runs one deck in its own folder and returns its log, or raises if ngspice failed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(kit_models()))
+    (folder / "run.sp").write_text(deck)
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    text = (folder / "run.log").read_text(errors="replace")
+    broken = [line for line in text.splitlines()
+              if line.startswith("Error") or "mismatched XSPICE" in line or "error:" in line]
+    if status != 0 or broken:
+        raise SetupError(f"ngspice failed in {folder} ({broken[0] if broken else f'exit status {status}'})")
+    return text
 
 
 def header(models: Path, corner: str, vdd: float, temp: float, files=()) -> str:

@@ -2,12 +2,11 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from .kit import SetupError, run_ngspice
 from .printed import FigureError, read_figures, require
-from .kit import SetupError, kit_models, spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "leakage.sp"
@@ -51,18 +50,11 @@ def deck(fill: int, folder: Path) -> str:
 
 def run_state(name: str, fill: int, folder: Path) -> dict[str, float]:
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(kit_models()))
-    (folder / "run.sp").write_text(deck(fill, folder))
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
-    text = (folder / "run.log").read_text()
-    broken = [line for line in text.splitlines()
-              if line.startswith("Error") or "mismatched XSPICE" in line or "error:" in line]
-    if status != 0 or broken:
-        raise BenchError(f"{name}: ngspice failed in {folder} ({broken[:1] or status})")
-    figures = read_figures(text)
-    return require(figures, ["per_bit_na", "rbl_mv", "unresolved_cells"])
+    try:
+        text = run_ngspice(folder, deck(fill, folder))
+    except SetupError as error:
+        raise BenchError(f"{name}: {error}") from None
+    return require(read_figures(text), ["per_bit_na", "rbl_mv", "unresolved_cells"])
 
 
 def main() -> int:

@@ -1,13 +1,12 @@
 """Setup and hold of ADDR, DIN, WEN and MEN around the rising CLK edge, as a signoff command bench."""
 
 import os
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .kit import SetupError, kit_models, spiceinit
+from .kit import SetupError, kit_models, run_ngspice
 from .printed import FigureError, read_figures
 from .rawfile import RawFileError, read_raw
 
@@ -171,18 +170,11 @@ def deck(case: Case, offset_ns: float, header: str, netlist: str) -> str:
 
 # ONE RUN
 
-def run(case: Case, offset_ns: float, folder: Path, header: str, netlist: str, models: Path) -> bool:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(models))
-    (folder / "run.sp").write_text(deck(case, offset_ns, header, netlist))
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
-    text = (folder / "run.log").read_text()
-    broken = [line for line in text.splitlines()
-              if line.startswith("Error") or "mismatched XSPICE" in line or "error:" in line]
-    if status != 0 or broken:
-        raise BenchError(f"{case.name} at {offset_ns:.3f} ns: ngspice failed in {folder} ({broken[:1] or status})")
+def run(case: Case, offset_ns: float, folder: Path, header: str, netlist: str) -> bool:
+    try:
+        text = run_ngspice(folder, deck(case, offset_ns, header, netlist))
+    except SetupError as error:
+        raise BenchError(f"{case.name} at {offset_ns:.3f} ns: {error}") from None
     try:
         unresolved = read_figures(text)["unresolved_cells"]
     except KeyError:
@@ -217,7 +209,7 @@ def correct(case: Case, raw) -> bool:
 
 # SEARCH
 
-def search(case: Case, top: Path, header: str, netlist: str, models: Path, log) -> tuple[str, float]:
+def search(case: Case, top: Path, header: str, netlist: str, log) -> tuple[str, float]:
     """Smallest passing offset by bisection: ('met', t), ('below', low end) or ('fails', high end)."""
     low, high = SETUP_RANGE if case.kind == "setup" else HOLD_RANGE
     trials = 0
@@ -225,7 +217,7 @@ def search(case: Case, top: Path, header: str, netlist: str, models: Path, log) 
     def attempt(offset):
         nonlocal trials
         trials += 1
-        passed = run(case, offset, top / case.name / f"try{trials}", header, netlist, models)
+        passed = run(case, offset, top / case.name / f"try{trials}", header, netlist)
         print(f"{case.name} {case.kind} {offset:+.3f} ns: {'pass' if passed else 'FAIL'}", file=log, flush=True)
         return passed
 
@@ -252,12 +244,12 @@ def main() -> int:
         top = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = os.environ["SIGNOFF_NETLIST"]
-        models = kit_models()
+        kit_models()
         only = os.environ.get("SETUP_HOLD_CASES", "")
         chosen = [case for case in cases() if not only or case.name in only.split(",")]
         jobs = int(os.environ.get("SETUP_HOLD_JOBS", "1"))
         with open(top / "search.log", "w") as log, ThreadPoolExecutor(jobs) as pool:
-            found = {case.name: pool.submit(search, case, top, header, netlist, models, log) for case in chosen}
+            found = {case.name: pool.submit(search, case, top, header, netlist, log) for case in chosen}
             results = {case.name: (case, *found[case.name].result()) for case in chosen}
     except (BenchError, SetupError, FigureError, RawFileError, OSError) as error:
         print(f"setup_hold: {error}", file=sys.stderr)

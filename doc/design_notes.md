@@ -227,3 +227,12 @@ move (1.567 ns at sf 1.0 V -40 C). The read bench's separate keeper and the mode
 see it: keeper_stack rose to 63.0 % (taken at 0.65 VDD, before the read bench moved to the trip point), the model's keeper current from 5.83 to 18.24 uA and its
 access from 1.517 to 2.461 ns (model bench and read bench on a patched copy, `signoff sim
 signoff/tac8t.toml model --corner sf --at temp=-40`).
+
+## Timestep too small in the fs macro run after the bridge update
+
+With the flow's tree delay and pin paths in the bridges, the fs macro run of the sign-off stopped
+at 756.6 ns, 1.6 ns after a rising edge, with "Timestep too small" and no node named. The same
+deck cut to 770 ns stopped at the same point with `xtrtol=7`, and ran through with `xtrtol=5`
+(`reltol=5e-4` was tried beside it).
+
+Fix: the macro deck runs with `xtrtol=5`. The other decks keep 7.
