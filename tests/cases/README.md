@@ -14,3 +14,8 @@ The raw files here were written by ngspice 45 from the decks beside them, and th
 The divider feeds `q = 0.75 vin` and `qb = 0.25 vin`, so the tests check exact values.
 
 The bench_run decks use behavioural inverters instead of the PDK devices, so the files stay small and the answers can be worked out independently. Their inverters follow vdd / (1 + exp(k (vin - threshold))) at vdd = 1.2 V. The noise flip point of such a cell must land within one 10 mV step below its largest butterfly square, and the write margin of write_fixture.sp is tracked again in Python by the write bench test. Broken inputs (truncated, garbled, missing) are made by the tests themselves in a temporary folder.
+
+flow_hold_path_wen_slow.txt is the hold path of the pin WEN at the slow corner, cut from the
+timing session of `signoff sim signoff/tac8t.toml flow` (tac8t/flow_bench.py) on 2026-12-25. It
+feeds the flow bench's report parser, whose hand figure 0.3 + d_pin - L - T - t_hold can be
+worked out from the lines themselves.
