@@ -97,8 +97,10 @@ figure with its corner and run.
 | RST_N | in | 1 | Reset, low active and synchronous to CLK. Sampled like MEN, it forces idle from the next low phase |
 | VDD, VSS | supply | | 1.0 to 1.32 V, nominal 1.2 V |
 
-Inputs are sampled at the rising edge. The hold time is 0.3 ns. MEN and RST_N have a setup time
-of 2 ns, which covers the restore of every RBL from VSS after an idle or reset cycle.
+Inputs are sampled at the rising edge. From the setup and hold sweep at ss and ff, ADDR and DIN
+need 0.25 ns of setup, WEN 0.5 ns, and MEN and RST_N 2 ns, which covers the restore of every RBL
+from VSS after an idle or reset cycle. Every input needs 0 ns of hold. CLK may stay high for any
+time.
 
 ## Use
 
