@@ -45,9 +45,9 @@ The macro-level figures below are simulated with the drawn column's extraction i
 and the periphery as schematic with estimated wire loads between the blocks (cells/tac8t_wires.spice).
 The cell figures (SNM, write margin) are from the schematic cell. They come from the whole sign-off
 run that `make test` ends with (`signoff run signoff/tac8t_column.toml` for the column alone,
-then `signoff run signoff/tac8t.toml`), run in a clean clone on 2026-12-25. signoff's
-own table labels every macro row "schematic", because the periphery has no layout; that label
-stands in the pending list.
+then `signoff run signoff/tac8t.toml`), run in a clean clone on 2026-12-25, which took 30 minutes
+on 8 cores. signoff's own table labels every macro row "schematic", because the periphery has no
+layout; that label stands in the pending list.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
@@ -138,8 +138,10 @@ ss and ff (about an hour on four cores).
 
 The project needs `signoff`, the sign-off tool of this machine, and `make test` ends with
 `signoff run signoff/tac8t_column.toml` (the drawn column, kind analog) and `signoff run
-signoff/tac8t.toml` (the macro, kind models). Only a verdict of SIGNOFF PASS is signed off. Today the column reads SIGNOFF PASS and the macro SIGNOFF OPEN, and everything that is not met or not built yet stands in `signoff/pending`,
-which CI prints.
+signoff/tac8t.toml` (the macro, kind models). Only a verdict of SIGNOFF PASS is signed off. In
+the last run on a clean clone both configurations read SIGNOFF PASS. What is not met stands in
+`signoff/pending`, which CI prints: signoff's "schematic" label on the macro rows (a tool item)
+and the missed stretch row leakage_hot.
 
 ## Layout of the repository
 
