@@ -6,10 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from tac8t.margins import sense_trip
+from tac8t.margins import current_at, sense_trip
 from tac8t.printed import FigureError, read_figures, require
 from tac8t.rawfile import RawFileError, read_raw
-from tac8t.kit import SetupError, run_ngspice
+from tac8t.kit import SetupError, command_deck, run_ngspice
 from tac8t.snm import MeasurementError
 
 from .read_path import BlockFigures, ModelError, access_ns, rbl_ns
@@ -28,14 +28,14 @@ class BenchError(RuntimeError):
 # DECKS AND RUNS
 
 def build_deck(path: Path, params: dict[str, str] | None = None) -> str:
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    title, body = path.read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
-    for name, value in (params or {}).items():
-        body, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", body, flags=re.M)
-        if count != 1:
-            raise BenchError(f"{path.name}: no single '.param {name}=' line to set")
-    return f"{title}\n{header}\n.include {netlist}\n{body}"
+    def set_params(body: str) -> str:
+        for name, value in (params or {}).items():
+            body, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", body, flags=re.M)
+            if count != 1:
+                raise BenchError(f"{path.name}: no single '.param {name}=' line to set")
+        return body
+
+    return command_deck(path, set_params)
 
 
 def simulate(name: str, text: str, folder: Path) -> str:
@@ -115,8 +115,8 @@ def currents(folder: Path, vdd: float) -> dict[str, float]:
     trip = sense_trip(rbl, sout, vdd)
     figures = {
         "v_trip_mv": trip * 1e3,
-        "i_stack_ua": float(np.interp(trip, rbl, stack)) * 1e6,
-        "i_keeper_ua": float(np.interp(trip, rbl, keeper)) * 1e6,
+        "i_stack_ua": current_at(rbl, stack, trip) * 1e6,
+        "i_keeper_ua": current_at(rbl, keeper, trip) * 1e6,
     }
     if figures["i_stack_ua"] <= 0 or figures["i_keeper_ua"] <= 0:
         raise BenchError(f"currents.sp in {folder}: stack or keeper current has the wrong sign")

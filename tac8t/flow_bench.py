@@ -16,6 +16,7 @@ RESULTS = WORK / "results" / "ihp-sg13g2" / "tac8t_ctrl" / "base"
 REPORTS = WORK / "reports" / "ihp-sg13g2" / "tac8t_ctrl" / "base"
 LOGS = WORK / "logs" / "ihp-sg13g2" / "tac8t_ctrl" / "base"
 NETLIST = WORK / "tac8t_ctrl_routed.v"
+COMMITTED_GATES = ROOT / "cells" / "tac8t_ctrl_gates.spice"
 CHAIN_DECK = ROOT / "benches" / "derate_chain.sp"
 
 # LIBERTY CORNERS
@@ -259,6 +260,18 @@ def hand_check(timing: dict) -> tuple[str, float, float]:
     return pin, hand, path["slack"]
 
 
+# GATE-LEVEL NETLIST
+
+def check_gate_netlist(folder: Path) -> None:
+    """The leakage bench holds the committed gate netlist, so it must be this flow's own."""
+    fresh = folder / "tac8t_ctrl_gates.spice"
+    run([sys.executable, str(FLOW / "gates_to_spice.py"), str(NETLIST), "--output", str(fresh)],
+        folder / "gates_to_spice.log", ROOT)
+    if fresh.read_text() != COMMITTED_GATES.read_text():
+        raise FlowError(f"{COMMITTED_GATES} differs from the routed netlist; "
+                        f"write it again with python3 flow/gates_to_spice.py")
+
+
 # REPORT
 
 def write_pin_table(results: dict, target: Path) -> None:
@@ -301,6 +314,7 @@ def main() -> int:
         if abs(hand - flow_slack) > 0.001:
             raise FlowError(f"hold slack of {pin}: hand figure {hand:.4f} ns against the flow's {flow_slack:.4f} ns")
         write_pin_table(results, folder / "pin_paths.txt")
+        check_gate_netlist(folder)
     except (FlowError, SetupError, OSError, ValueError) as error:
         print(f"flow_bench: {error}", file=sys.stderr)
         return 1

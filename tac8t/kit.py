@@ -31,6 +31,16 @@ def spiceinit(models: Path, root: Path = ROOT) -> str:
     return "\n".join(lines) + "\n"
 
 
+def command_deck(path: Path, edit=None) -> str:
+    """A bench deck as signoff builds one: title, corner header, block netlist, then the body."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    title, body = path.read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
+    if edit is not None:
+        body = edit(body)
+    return f"{title}\n{header}\n.include {netlist}\n{body}"
+
+
 def run_ngspice(folder: Path, deck: str) -> str:
     """Runs one deck in its own folder and returns its log, or raises if ngspice failed."""
     folder.mkdir(parents=True, exist_ok=True)

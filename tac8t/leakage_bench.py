@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from .kit import SetupError, run_ngspice
+from .kit import SetupError, command_deck, run_ngspice
 from .printed import FigureError, read_figures, require
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,16 +36,16 @@ def macro_with_gates(folder: Path) -> Path:
 
 
 def deck(fill: int, folder: Path) -> str:
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    title, body = DECK.read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
-    for name, value in ((".param fill=1", f".param fill={fill}"),
-                        ("$STDCELLS", str(stdcells())),
-                        ("$MACRO_GATES", str(macro_with_gates(folder)))):
-        if name not in body:
-            raise BenchError(f"{DECK}: no {name} to fill in")
-        body = body.replace(name, value)
-    return f"{title}\n{header}\n.include {netlist}\n{body}"
+    def fill_in(body: str) -> str:
+        for name, value in ((".param fill=1", f".param fill={fill}"),
+                            ("$STDCELLS", str(stdcells())),
+                            ("$MACRO_GATES", str(macro_with_gates(folder)))):
+            if name not in body:
+                raise BenchError(f"{DECK}: no {name} to fill in")
+            body = body.replace(name, value)
+        return body
+
+    return command_deck(DECK, fill_in)
 
 
 def run_state(name: str, fill: int, folder: Path) -> dict[str, float]:
