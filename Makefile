@@ -11,7 +11,7 @@ SIM_CORNER = $(patsubst mos_%,%,$(CORNER))
 AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SIM = signoff sim signoff/tac8t.toml
 
-.PHONY: all ctrl gds extracted generate snm write read macro leakage power column write_samples layout rules crossings logic model setup_hold pytest signoff test clean
+.PHONY: all ctrl gds extracted generate snm write read macro leakage power column write_samples layout rules crossings logic model stack_match setup_hold pytest signoff test clean
 
 all: ctrl
 
@@ -79,6 +79,10 @@ logic:
 model: ctrl gds
 	$(SIM) model --corner $(SIM_CORNER) $(AT) --out build/make/model
 	$(PYTHON) -m model.fit
+
+# READ STACK AGAINST THE 6T READ PATH AT EVERY CORNER, OUTSIDE CI
+stack_match:
+	signoff sim benches/stack_match.toml stack_match --corner tt,ss,ff,sf,fs --out build/stack_match
 
 # SETUP AND HOLD OF ADDR, DIN, WEN AND MEN AT SS AND FF, OUTSIDE CI
 setup_hold: ctrl gds

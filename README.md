@@ -131,8 +131,9 @@ fits access, RBL margin and the bit-fail estimate over supply and temperature (a
 (DRC, LVS, extraction and the column bench), measures LU.b and the wide-metal spacing with
 tac8t/layout_rules.py, and reads word 15 in the macro from the extraction. Outside CI, `make
 crossings` runs each block's shortest bench where the ranges cross (doc/crossings.md), `make
-write_samples` the write margin with mismatch, and `make setup_hold` the setup and hold sweep at
-ss and ff (about an hour on four cores).
+write_samples` the write margin with mismatch, `make stack_match` the read stack against the 6T
+read path, and `make setup_hold` the setup and hold sweep at ss and ff (about an hour on four
+cores).
 
 ## Sign-off
 

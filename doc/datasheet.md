@@ -293,7 +293,8 @@ width. SG13G2 has a single threshold voltage, so leakage cannot be traded agains
 high-threshold device. Leakage is set by L and by the standby bias of the bitlines instead, which
 is why PU is long and why the read bitlines are clamped to VSS in idle. The read stack was set by
 simulation: with RA at the gate area of two PGs, RD at 0.20 um gives 61.2 uA against 60.9 uA
-through PG and PD at tt 1.2 V 27 C (+0.5%), and +0.4 to +4.0% at the other corners. Had the stack
+through PG and PD at tt 1.2 V 27 C (+0.5%), and +1.3 to +4.0% at the other corners, each at its
+own supply and temperature (`make stack_match`, schematic cell, 2026-12-25). Had the stack
 been matched to PD alone with lambda-rule sizes, RA at 8/2 would already carry PD's resistance and
 RD would have to be a short circuit.
 
