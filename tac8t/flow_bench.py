@@ -17,6 +17,8 @@ REPORTS = WORK / "reports" / "ihp-sg13g2" / "tac8t_ctrl" / "base"
 LOGS = WORK / "logs" / "ihp-sg13g2" / "tac8t_ctrl" / "base"
 NETLIST = WORK / "tac8t_ctrl_routed.v"
 COMMITTED_GATES = ROOT / "cells" / "tac8t_ctrl_gates.spice"
+BRIDGES = ROOT / "cells" / "tac8t_ctrl_io.spice"
+BRIDGE_PARAM = re.compile(r"^\.param (ctrl_\w+) = \{vdd > 1\.26 \? ([0-9.]+)n : \(vdd > 1\.1 \? ([0-9.]+)n : ([0-9.]+)n\)\}$", re.M)
 CHAIN_DECK = ROOT / "benches" / "derate_chain.sp"
 
 # LIBERTY CORNERS
@@ -272,6 +274,33 @@ def check_gate_netlist(folder: Path) -> None:
                         f"write it again with python3 flow/gates_to_spice.py")
 
 
+# BRIDGE DELAYS OF THE CO-SIMULATION
+
+def bridge_delays(text: str) -> dict[str, dict[str, float]]:
+    """The per-supply delays of the macro bench's bridges, by Liberty corner."""
+    found = {name: {"fast": float(fast), "typical": float(typical), "slow": float(slow)}
+             for name, fast, typical, slow in BRIDGE_PARAM.findall(text)}
+    missing = [name for name in ("ctrl_open_delay", "ctrl_hold_path_delay", "ctrl_setup_path_delay") if name not in found]
+    if missing:
+        raise FlowError(f"{BRIDGES}: no per-supply .param {', '.join(missing)}")
+    return found
+
+
+def check_bridges(results: dict, text: str) -> None:
+    """The bridges must carry this flow's tree delay and pin paths, to the picosecond."""
+    bridges = bridge_delays(text)
+    for corner, timing in results.items():
+        wanted = {
+            "ctrl_open_delay": timing["tree_max"],
+            "ctrl_hold_path_delay": min(timing["pins"][name]["min"]["pin_delay"] for name in DATA_PINS),
+            "ctrl_setup_path_delay": max(timing["pins"][name]["max"]["pin_delay"] for name in ENABLE_PINS),
+        }
+        for name, value in wanted.items():
+            if abs(bridges[name][corner] - value) > 0.001:
+                raise FlowError(f"{BRIDGES}: {name} carries {bridges[name][corner]:.3f} ns at the {corner} "
+                                f"corner, the flow gives {value:.4f} ns")
+
+
 # REPORT
 
 def write_pin_table(results: dict, target: Path) -> None:
@@ -315,6 +344,7 @@ def main() -> int:
             raise FlowError(f"hold slack of {pin}: hand figure {hand:.4f} ns against the flow's {flow_slack:.4f} ns")
         write_pin_table(results, folder / "pin_paths.txt")
         check_gate_netlist(folder)
+        check_bridges(results, BRIDGES.read_text())
     except (FlowError, SetupError, OSError, ValueError) as error:
         print(f"flow_bench: {error}", file=sys.stderr)
         return 1
