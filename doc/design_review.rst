@@ -57,7 +57,8 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - The leakage bench takes the synthesised control once the flow exists.
      - Leakage bench with the routed control on the kit's standard-cell SPICE
        (``cells/tac8t_ctrl_gates.spice``, generated from the flow's netlist by
-       ``flow/gates_to_spice.py``), rows leakage and leakage_hot.
+       ``flow/gates_to_spice.py``), rows leakage and leakage_hot. The flow bench fails when the
+       committed netlist differs from its routed one.
    * - R7
      - Cells and latches starting at their trip point.
      - Moderate
@@ -168,7 +169,8 @@ covers it. A finding whose part is not built yet says so, and its part stands in
        (``signoff sim signoff/tac8t.toml macro --corner tt,ss,ff,sf,fs``, schematic: 512 bits,
        no wrong wake bit). The bridges now carry the flow's shortest ADDR, DIN and WEN path
        (0.569, 0.354 and 0.241 ns at the slow, typical and fast corners) against its tree
-       delay (0.403, 0.219 and 0.155 ns), and the same rows hold at every corner.
+       delay (0.403, 0.219 and 0.155 ns), and the same rows hold at every corner. The flow bench
+       fails when the bridges differ from its own figures by more than 1 ps.
    * - R23
      - MEN and RST_N with a 0.3 ns path race the still-open latch too, so a MEN falling during a
        read clamps every RBL and DOUT reads 0xFFFF.

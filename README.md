@@ -45,7 +45,7 @@ The macro-level figures below are simulated with the drawn column's extraction i
 and the periphery as schematic with estimated wire loads between the blocks (cells/tac8t_wires.spice).
 The cell figures (SNM, write margin) are from the schematic cell. They come from the whole sign-off
 run that `make test` ends with (`signoff run signoff/tac8t_column.toml` for the column alone,
-then `signoff run signoff/tac8t.toml`), run in a clean clone on 2026-12-25, which took 30 minutes
+then `signoff run signoff/tac8t.toml`), run in a clean clone on 2026-12-25, which took 27 minutes
 on 8 cores. signoff's own table labels every macro row "schematic", because the periphery has no
 layout; that label stands in the pending list.
 
