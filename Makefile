@@ -22,11 +22,15 @@ build/rtl/tac8t_ctrl: rtl/tac8t_ctrl.sv rtl/tac8t_ctrl_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/tac8t_ctrl_cosim.sv rtl/tac8t_ctrl.sv
 
-# DRAWN COLUMN
-gds: build/gds/tac8t_column.gds
+# DRAWN COLUMN AND PERIPHERY
+LEAVES = tac8t_row_driver tac8t_predecoder tac8t_ctrl_buffer
+gds: build/gds/tac8t_column.gds $(LEAVES:%=build/gds/%.gds)
 
 build/gds/tac8t_column.gds: layout/tac8t_column.py
 	$(PYTHON) layout/tac8t_column.py
+
+build/gds/%.gds: layout/%.py layout/rows.py
+	cd layout && $(PYTHON) $*.py
 
 extracted: build/extracted/tac8t_column.spice
 
@@ -84,9 +88,9 @@ model: ctrl gds
 stack_match:
 	signoff sim benches/stack_match.toml stack_match --corner tt,ss,ff,sf,fs --out build/stack_match
 
-# SETUP AND HOLD OF ADDR, DIN, WEN AND MEN AT SS AND FF, OUTSIDE CI
+# SETUP AND HOLD OF ADDR, DIN, WEN AND MEN AT SS, SF, FS AND FF, OUTSIDE CI
 setup_hold: ctrl gds
-	SETUP_HOLD_JOBS=2 signoff sim benches/setup_hold.toml setup_hold --corner ss,ff --out build/setup_hold
+	SETUP_HOLD_JOBS=2 signoff sim benches/setup_hold.toml setup_hold --corner ss,sf,fs,ff --out build/setup_hold
 
 # CHECKS THAT CI RUNS
 pytest: ctrl
@@ -94,6 +98,7 @@ pytest: ctrl
 
 signoff: ctrl gds
 	signoff run signoff/tac8t_column.toml
+	signoff run signoff/tac8t_core.toml
 	signoff run signoff/tac8t.toml
 
 test: pytest signoff
