@@ -11,7 +11,7 @@ SIM_CORNER = $(patsubst mos_%,%,$(CORNER))
 AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SIM = signoff sim signoff/tac8t.toml
 
-.PHONY: all ctrl gds extracted generate snm write read macro leakage power column write_samples layout rules crossings logic model stack_match setup_hold pytest signoff test clean
+.PHONY: all ctrl gds extracted generate snm write read macro leakage power column write_samples layout rules crossings logic model stack_match setup_hold clock pytest signoff test clean
 
 all: ctrl
 
@@ -23,14 +23,17 @@ build/rtl/tac8t_ctrl: rtl/tac8t_ctrl.sv rtl/tac8t_ctrl_cosim.sv
 	iverilog -g2012 -o $@ rtl/tac8t_ctrl_cosim.sv rtl/tac8t_ctrl.sv
 
 # DRAWN COLUMN AND PERIPHERY
-LEAVES = tac8t_row_driver tac8t_predecoder tac8t_ctrl_buffer
-gds: build/gds/tac8t_column.gds $(LEAVES:%=build/gds/%.gds)
+LEAVES = tac8t_row_driver tac8t_predecoder tac8t_ctrl_buffer tac8t_out_reg tac8t_timing
+gds: build/gds/tac8t_core.gds
 
 build/gds/tac8t_column.gds: layout/tac8t_column.py
 	$(PYTHON) layout/tac8t_column.py
 
 build/gds/%.gds: layout/%.py layout/rows.py
 	cd layout && $(PYTHON) $*.py
+
+build/gds/tac8t_core.gds: layout/tac8t_core.py build/gds/tac8t_column.gds $(LEAVES:%=build/gds/%.gds)
+	cd layout && $(PYTHON) tac8t_core.py
 
 extracted: build/extracted/tac8t_column.spice
 
@@ -57,10 +60,12 @@ column: ctrl gds
 write_samples:
 	signoff sim signoff/tac8t.toml write --corner sf,fs --at temp=-40,125 --samples 20 --out build/write_samples
 
-# Column drawn, judged on its own, then read in the macro from its extraction
+# Column and core drawn, each judged on its own, then read in the macro from the core's extraction
 layout: ctrl gds
 	signoff run signoff/tac8t_column.toml
+	signoff run signoff/tac8t_core.toml
 	$(PYTHON) -m tac8t.layout_rules build/gds/tac8t_column.gds tac8t_column
+	$(PYTHON) layout/plot_layout.py tac8t_core
 	signoff sim signoff/tac8t.toml read --corner tt --out build/layout_read
 
 rules: gds
@@ -91,6 +96,10 @@ stack_match:
 # SETUP AND HOLD OF ADDR, DIN, WEN AND MEN AT SS, SF, FS AND FF, OUTSIDE CI
 setup_hold: ctrl gds
 	SETUP_HOLD_JOBS=2 signoff sim benches/setup_hold.toml setup_hold --corner ss,sf,fs,ff --out build/setup_hold
+
+# SHORTEST CLK HIGH AND LOW TIMES ON THE DRAWN CORE AT SS 1.0 V -40 C, TT AND FF, OUTSIDE CI
+clock: ctrl gds
+	signoff sim benches/clock.toml clock --corner ss,tt,ff --out build/clock
 
 # CHECKS THAT CI RUNS
 pytest: ctrl

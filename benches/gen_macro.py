@@ -9,8 +9,10 @@ PERIOD = 25.0      # ns, 40 MHz
 FIRST_EDGE = 5.0   # ns, first rising CLK edge at mid-swing
 EDGE = 0.1         # ns, 0 to 100 %
 HOLD = 0.3         # ns after a rising edge, when an upstream register changes the inputs
-SETUP = 2.0        # ns before a rising edge, for RST_N and MEN in the wake reads
 SAMPLE = 24.0      # ns after the rising edge of a read, DOUT is compared
+
+# Setup times that the datasheet states, in ns before the rising edge
+SETUP_TIMES = {"men": 3.0, "rst_n": 3.0, "wen": 1.0, "a": 1.0, "d": 1.0}
 WORDS = 16
 WALK = (1, 2, 4, 8)
 BITS = 16
@@ -54,6 +56,25 @@ def cycles():
         sequence.append(dict(op="read", addr=word, expect=0x0000 if word == 0 else 0xFFFF,
                              kind="address"))
     return sequence
+
+
+def setup_cycles():
+    """Every pin moves at its stated setup time. Word 0 starts at 0x0000 and word 15 at 0xFFFF, the
+    read after idle takes the stored 0 behind a read of ones, and each later read changes DOUT, so
+    a late pin leaves a wrong word."""
+    return [
+        dict(op="read", addr=15, expect=0xFFFF, kind="setup"),
+        dict(op="idle", addr=15),
+        dict(op="read", addr=0, expect=0x0000, kind="setup"),
+        dict(op="write", addr=0, data=0xFFFF),
+        dict(op="write", addr=15, data=0x0000),
+        dict(op="read", addr=0, expect=0xFFFF, kind="setup"),
+        dict(op="read", addr=15, expect=0x0000, kind="setup"),
+    ]
+
+
+def setup_time(pin):
+    return SETUP_TIMES[pin] if pin in SETUP_TIMES else SETUP_TIMES[pin[0]]
 
 
 def power_cycles():
@@ -106,7 +127,7 @@ def edge(n):
     return FIRST_EDGE + n * PERIOD
 
 
-def stimulus(sequence):
+def stimulus(sequence, at_setup=False):
     pins = list(levels(sequence[0]))
     points = {pin: [(0.0, levels(sequence[0])[pin])] for pin in pins}
     for n in range(1, len(sequence)):
@@ -116,11 +137,14 @@ def stimulus(sequence):
             if now[pin] == last:
                 continue
 
-            # MEN and RST_N rise at the setup time in the wake reads,
+            # MEN and RST_N rise at their setup time in the wake reads,
             # every other change follows the previous rising edge
             early = (pin == "rst_n" and sequence[n].get("rst_release")) or \
                     (pin == "men" and sequence[n].get("men_rise"))
-            middle = edge(n) - SETUP if early else edge(n - 1) + HOLD
+            if at_setup or early:
+                middle = edge(n) - setup_time(pin)
+            else:
+                middle = edge(n - 1) + HOLD
             start = middle - EDGE / 2
             points[pin].append((start, last))
             points[pin].append((start + EDGE, now[pin]))
@@ -148,6 +172,8 @@ if __name__ == "__main__":
     sequence = cycles()
     (INC / "macro_stimulus.inc").write_text(stimulus(sequence))
     (INC / "macro_expected.txt").write_text(expected(sequence))
+    (INC / "setup_stimulus.inc").write_text(stimulus(setup_cycles(), at_setup=True))
+    (INC / "setup_expected.txt").write_text(expected(setup_cycles()))
     (INC / "power_stimulus.inc").write_text(stimulus(power_cycles()))
     (INC / "write_stimulus.inc").write_text(stimulus(write_cycles()))
     (INC / "read_stimulus.inc").write_text(stimulus(read_cycles()))
@@ -158,7 +184,7 @@ if __name__ == "__main__":
     loads = "\n".join(f"cq{j} q{j} 0 10f" for j in reversed(range(BITS)))
     (INC / "dut.inc").write_text(
         NOTE + "\n* LEVELS ABOVE THE LEAF BLOCKS\n"
-        ".include cells/tac8t_wires.spice\n.include cells/tac8t_macro.spice\n"
+        ".include cells/tac8t_wires.spice\n.include cells/tac8t_ctrl_io.spice\n.include cells/tac8t_macro.spice\n"
         "\n* MACRO WITH ITS DOUT PIN LOADS\n"
         f"xmacro clk men wen rst_n a3 a2 a1 a0\n+ {pins}\n+ {dout} vdd 0 tac8t_macro\n\n"
         f"{loads}\n")

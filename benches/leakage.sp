@@ -44,7 +44,7 @@ cq1 q1 0 10f
 cq0 q0 0 10f
 
 .include benches/inc/ic_fill.inc
-.save i(vdd) v(xmacro.rbl0)
+.save i(vdd) v(xmacro.xcore.rbl0)
 .include benches/inc/save_cells.inc
 .option klu xtrtol=7
 
@@ -57,7 +57,7 @@ cq0 q0 0 10f
 set num_threads=1
 run
 meas tran standby avg i(vdd) from=4u to=6u
-meas tran rbl_high max v(xmacro.rbl0) from=4u to=6u
+meas tran rbl_high max v(xmacro.xcore.rbl0) from=4u to=6u
 let per_bit_na = -standby*1e9/256
 let rbl_mv = rbl_high*1000
 echo "per_bit_na = $&per_bit_na"

@@ -17,7 +17,7 @@ rclk clk_s clk 50
 
 .save v(clk) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8)
 .save v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
-.save v(xmacro.wwl4) v(xmacro.wwl5) v(xmacro.wblb0) v(xmacro.wbl1) v(xmacro.wbl0) v(xmacro.wblb1)
+.save v(xmacro.xcore.wwl4) v(xmacro.xcore.wwl5) v(xmacro.xcore.wblb0) v(xmacro.xcore.wbl1) v(xmacro.xcore.wbl0) v(xmacro.xcore.wblb1)
 .include benches/inc/save_cells.inc
 
 * With the flow's pin paths in the bridges, the fs run stopped on a
@@ -34,10 +34,10 @@ run
 * bitline is restored by the precharge; the far end of the written
 * wordline is read where that bitline passes 0.2 VDD.
 let low = 0.2*vsup
-meas tran t_move4 when v(xmacro.wblb0)=low rise=1 td=117.5n
-meas tran t_move5 when v(xmacro.wbl0)=low rise=1 td=142.5n
-meas tran wwl4_at_move find v(xmacro.wwl4) at=t_move4
-meas tran wwl5_at_move find v(xmacro.wwl5) at=t_move5
+meas tran t_move4 when v(xmacro.xcore.wblb0)=low rise=1 td=117.5n
+meas tran t_move5 when v(xmacro.xcore.wbl0)=low rise=1 td=142.5n
+meas tran wwl4_at_move find v(xmacro.xcore.wwl4) at=t_move4
+meas tran wwl5_at_move find v(xmacro.xcore.wwl5) at=t_move5
 let wwl_at_wbl_move_mv = 1000*max(wwl4_at_move, wwl5_at_move)
 echo "wwl_at_wbl_move_mv = $&wwl_at_wbl_move_mv"
 

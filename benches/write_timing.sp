@@ -17,8 +17,8 @@ rclk clk_s clk 50
 .include benches/inc/dut.inc
 
 .include benches/inc/ic_zeros.inc
-.save v(clk) v(xmacro.wwl15) v(xmacro.pre_w_n) v(xmacro.wblb0) v(xmacro.wbl0)
-.save v(xmacro.xcol0.xcell15_q) v(xmacro.xcol0.xcell15_qb)
+.save v(clk) v(xmacro.xcore.wwl15) v(xmacro.xcore.pre_w_n) v(xmacro.xcore.wblb0) v(xmacro.xcore.wbl0)
+.save v(xmacro.xcore.xcol0_xcell15_q) v(xmacro.xcore.xcol0_xcell15_qb)
 .include benches/inc/save_cells.inc
 
 .option klu xtrtol=7
@@ -33,8 +33,8 @@ let half = vsup/2
 * From the rising CLK edge before each flip of the written cell to its
 * q crossing VDD/2. The edge is found from the flip itself, because
 * at 1.0 V the hold race can move a write one cycle early.
-meas tran t_flip1 when v(xmacro.xcol0.xcell15_q)=half rise=1
-meas tran t_flip0 when v(xmacro.xcol0.xcell15_q)=half fall=1
+meas tran t_flip1 when v(xmacro.xcore.xcol0_xcell15_q)=half rise=1
+meas tran t_flip0 when v(xmacro.xcore.xcol0_xcell15_q)=half fall=1
 let edge1 = 5e-9 + 25e-9*floor((t_flip1 - 5e-9)/25e-9)
 let edge0 = 5e-9 + 25e-9*floor((t_flip0 - 5e-9)/25e-9)
 let time_ns = max(t_flip1 - edge1, t_flip0 - edge0)*1e9
@@ -50,12 +50,12 @@ let missed = 0
 foreach line wblb0 wbl0
   foreach write 1 2
     let t_pre = -1
-    meas tran t_pre when v(xmacro.{$line})=start rise=$write
+    meas tran t_pre when v(xmacro.xcore.{$line})=start rise=$write
     if t_pre < 0
       echo "$line never rose through 0.1 VDD after write $write"
       let missed = missed + 1
     end
-    meas tran wwl_pre find v(xmacro.wwl15) at=t_pre
+    meas tran wwl_pre find v(xmacro.xcore.wwl15) at=t_pre
     let wwl_at_precharge_mv = max(wwl_at_precharge_mv, 1000*abs(wwl_pre))
   end
 end

@@ -1,4 +1,4 @@
-"""Types out the regular levels tac8t_column.spice and tac8t_macro.spice."""
+"""Types out the regular levels tac8t_column.spice, tac8t_core.spice and tac8t_macro.spice."""
 
 from pathlib import Path
 
@@ -24,45 +24,57 @@ def column():
     return "\n".join(lines)
 
 
-def macro():
-    addr = " ".join(f"a{i}" for i in reversed(range(4)))
-    din = " ".join(f"d{i}" for i in reversed(range(BITS)))
-    dout = " ".join(f"q{i}" for i in reversed(range(BITS)))
-    addr_q = " ".join(f"aq{i}" for i in reversed(range(4)))
-    din_q = " ".join(f"dq{i}" for i in reversed(range(BITS)))
-    lines = [NOTE,
-             f".subckt tac8t_macro clk men wen rst_n {addr} {din} {dout} vdd vss",
-             "", "* CONTROL AND TIMING",
-             f"xctrl open rst_n men wen {addr} {din} men_q read_q write_q {addr_q} {din_q} vdd vss tac8t_ctrl_io",
-             "xtiming clk men_q read_q write_q pre_w_n pre_r_n rbl_clamp wd_en rwl_en wwl_en sen open rep_near rep_far vdd vss tac8t_timing",
-             "", "* DECODER",
-             "xpredlo aq1 aq0 pl0 pl1 pl2 pl3 vdd vss tac8t_predecoder",
-             "xpredhi aq3 aq2 ph0 ph1 ph2 ph3 vdd vss tac8t_predecoder"]
-    for k in range(ROWS):
-        lines.append(f"xrow{k} pl{k % 4} ph{k // 4} rwl_en wwl_en rwld{k} wwld{k} vdd vss tac8t_row_driver")
-    lines += ["", "* COLUMNS"]
+CONTROL_OUTPUTS = ["men_q", "read_q", "write_q"] + [f"aq{i}" for i in reversed(range(4))] + \
+    [f"dq{j}" for j in reversed(range(BITS))]
+
+
+def core():
+    """What the core's drawing holds: buffers, timing, decoder, columns and output registers."""
+    inputs = " ".join(f"{name}_in" for name in CONTROL_OUTPUTS)
+    dout = " ".join(f"q{j}" for j in reversed(range(BITS)))
     rwl = " ".join(f"rwl{k}" for k in range(ROWS))
     wwl = " ".join(f"wwl{k}" for k in range(ROWS))
+    lines = [NOTE,
+             f".subckt tac8t_core clk {inputs} open {dout} vdd vss",
+             "", "* CONTROL BUFFERS"]
+    for name in CONTROL_OUTPUTS:
+        lines.append(f"xbuf_{name} {name}_in {name} vdd vss tac8t_ctrl_buffer")
+    lines += ["", "* TIMING",
+              "* The replica wordline is drawn as one wire, so both of its ends are one net.",
+              "xtiming clk men_q read_q write_q pre_w_n pre_r_n rbl_clamp wd_en rwl_en wwl_en sen open rep rep vdd vss tac8t_timing",
+              "", "* DECODER",
+              "xpredlo aq1 aq0 pl0 pl1 pl2 pl3 vdd vss tac8t_predecoder",
+              "xpredhi aq3 aq2 ph0 ph1 ph2 ph3 vdd vss tac8t_predecoder"]
+    for k in range(ROWS):
+        lines.append(f"xrow{k} pl{k % 4} ph{k // 4} rwl_en wwl_en rwl{k} wwl{k} vdd vss tac8t_row_driver")
+    lines += ["", "* COLUMNS"]
     for j in range(BITS):
         lines.append(f"xcol{j} wbl{j} wblb{j} rbl{j} {rwl} {wwl} pre_w_n pre_r_n rbl_clamp wd_en dq{j} sout{j} vdd vss tac8t_column")
     lines += ["", "* OUTPUT REGISTERS"]
     for j in range(BITS):
         lines.append(f"xout{j} sout{j} sen q{j} vdd vss tac8t_out_reg")
-    lines += ["", "* WIRE LOADS"]
-    for k in range(ROWS):
-        lines.append(f"xwrwl{k} rwld{k} rwl{k} tac8t_wire_wordline")
-        lines.append(f"xwwwl{k} wwld{k} wwl{k} tac8t_wire_wordline")
-    lines.append("xwrep rep_near rep_far tac8t_wire_wordline")
-    for net in ["pre_w_n", "pre_r_n", "rbl_clamp", "wd_en", "sen"]:
-        lines.append(f"xw{net} {net} tac8t_wire_across")
-    for j in range(BITS):
-        lines.append(f"xwdq{j} dq{j} tac8t_wire_across")
-    for net in ["rwl_en", "wwl_en", "open"] + [f"pl{i}" for i in range(4)] + [f"ph{i}" for i in range(4)]:
-        lines.append(f"xw{net} {net} tac8t_wire_along")
-    lines += [".ends tac8t_macro", ""]
+    lines += [".ends tac8t_core", ""]
+    return "\n".join(lines)
+
+
+def macro():
+    addr = " ".join(f"a{i}" for i in reversed(range(4)))
+    din = " ".join(f"d{i}" for i in reversed(range(BITS)))
+    dout = " ".join(f"q{i}" for i in reversed(range(BITS)))
+    outputs = " ".join(CONTROL_OUTPUTS)
+    lines = [NOTE,
+             f".subckt tac8t_macro clk men wen rst_n {addr} {din} {dout} vdd vss",
+             "", "* CONTROL",
+             f"xctrl open rst_n men wen {addr} {din} {outputs} vdd vss tac8t_ctrl_io",
+             "", "* CORE",
+             f"xcore clk {outputs} open {dout} vdd vss tac8t_core",
+             "", "* WIRE LOADS",
+             "xwopen open tac8t_wire_along",
+             ".ends tac8t_macro", ""]
     return "\n".join(lines)
 
 
 if __name__ == "__main__":
     (HERE / "tac8t_column.spice").write_text(column())
+    (HERE / "tac8t_core.spice").write_text(core())
     (HERE / "tac8t_macro.spice").write_text(macro())

@@ -48,8 +48,9 @@ xen endokn endok vdd vss tac8t_timing_inv wn=0.3u wp=0.6u
 * LATCH OPEN
 * Taken from the CLK pin by a single gate, because every picosecond
 * between the rising edge and the latches closing is taken from the
-* 0.3 ns hold time. It rises only once WD_EN is off too.
-xop clk rep wd_en open vdd vss tac8t_timing_nor3 wn=0.6u wp=1.8u
+* 0.3 ns hold time. It rises only once WD_EN is off too. The PMOS stack
+* fits the gate row's P band; its rise falls in the low phase.
+xop clk rep wd_en open vdd vss tac8t_timing_nor3 wn=0.6u wp=1.4u
 
 * WRITE BITLINE PRECHARGE, off through a write cycle until endok
 xwn write_q writen vdd vss tac8t_timing_inv wn=0.3u wp=0.6u
@@ -74,13 +75,14 @@ xwa write_q wdo_b wdnb vdd vss tac8t_timing_or_nand wn=0.6u wp=0.6u
 xwd1 wdnb wd_en vdd vss tac8t_timing_inv wn=1.5u wp=3.0u
 
 * WORDLINE ENABLES
-xrn read_q c_dd rwlb vdd vss tac8t_timing_nand2 wn=1.0u wp=1.0u
+* Each NAND's NMOS stack fits the gate row's N band of 0.9 um.
+xrn read_q c_dd rwlb vdd vss tac8t_timing_nand2 wn=0.9u wp=1.0u
 xri rwlb rwl_en vdd vss tac8t_timing_inv wn=1.5u wp=3.0u
-xwn2 write_q c_dd wwlb vdd vss tac8t_timing_nand2 wn=1.0u wp=1.0u
+xwn2 write_q c_dd wwlb vdd vss tac8t_timing_nand2 wn=0.9u wp=1.0u
 xwi wwlb wwl_en vdd vss tac8t_timing_inv wn=1.5u wp=3.0u
 
 * SENSE WINDOW, from the undelayed clock so it closes first
-xsn read_q c senb vdd vss tac8t_timing_nand2 wn=1.0u wp=1.0u
+xsn read_q c senb vdd vss tac8t_timing_nand2 wn=0.9u wp=1.0u
 xsi senb sen vdd vss tac8t_timing_inv wn=1.5u wp=3.0u
 .ends tac8t_timing
 

@@ -207,3 +207,55 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - Row model_agreement at every corner. The model bench (``model/bench.py``) simulates each
        block deck under ``benches/model/`` at the corner and prints every parameter beside the
        transistor read.
+   * - R28
+     - The setup times of ADDR, DIN and WEN were stated from the hold bridges (shortest pin
+       paths, latest tree branch, no latch-to-port delay); at ss a read of word 0 after word 15
+       at the stated 0.25 ns returned 0xFFFF.
+     - Serious
+     - Three bridge sets in the control wrapper (macro, setup, hold), each with the routed
+       latch-to-port delays that the flow bench now reports and checks. The sweep runs the
+       setup cases on the setup set and the hold cases on the hold set at ss, sf, fs and ff.
+       Stated setup: 1.0 ns for ADDR, DIN and WEN, 3.0 ns for MEN and RST_N.
+     - Own row setup_read_write: a read after idle, two writes and two reads with every pin
+       moving at its stated setup time, 0 wrong bits at all five corners (schematic periphery,
+       extracted column). At 0.5 / 2.5 ns the same bench gave 16 to 32 wrong bits at ss, sf and
+       fs. ``make setup_hold`` records the sweep.
+   * - R29
+     - The keeper fault widened only the schematic keeper, so the macro, which simulates the
+       drawn column, never saw it, and the model's move rested on a run outside CI.
+     - Serious
+     - The fault widens the keeper in the column script and in the schematic together; the
+       model bench prints its own keeper-to-stack ratio at the trip; a schematic-only width
+       change is a fault of the column's LVS.
+     - Fault keeper_wide on row keeper_stack, fault keeper_wide_model on the own row
+       model_keeper_stack, and fault keeper_schematic_only on LVS in
+       ``signoff/tac8t_column.toml``.
+   * - R30
+     - No row held the count of unresolved cells, so a bench whose cells start metastable would
+       still print its figures.
+     - Moderate
+     - Own rows, at most 0, on unresolved_cells of the read, macro, setup, write_timing, power,
+       leakage, snm and write benches and of the column bench, each at every corner and sample
+       that its bench runs.
+     - Rows unresolved_read, unresolved_macro, unresolved_setup, unresolved_write_timing,
+       unresolved_power, unresolved_leakage, unresolved_snm, unresolved_write and
+       unresolved_column.
+   * - R31
+     - The read bench took the sense trip from a 57 ns transient ramp, about 40 mV high at
+       ss -40 C, which moved rbl_margin and keeper_stack.
+     - Minor
+     - The read bench's post step runs the model's DC current bench (``benches/model/currents.sp``)
+       on the run's own corner header and the schematic sense and cell, and takes the trip, the
+       stack and the keeper current there (``tac8t/trip.py``, shared with the model).
+     - Rows keeper_stack and rbl_margin. At sf 1.0 V -40 C keeper_stack now reads 22.2 % (the
+       ramp gave 21.9 %).
+   * - R32
+     - The pending row on signoff's "schematic" label of the read rows was written as a tool
+       item, while the periphery really had no layout.
+     - Moderate
+     - The row is restated as a design item and closed by drawing the periphery leaves (row
+       driver, predecoder, timing chain, output register, control buffer) and assembling them
+       with the sixteen columns into tac8t_core, whose extraction every macro bench simulates.
+     - ``signoff/tac8t_core.toml``: DRC, LVS and row core_read_access at tt, ss and ff, both
+       temperature ends. In ``signoff/tac8t.toml`` read_access and rbl_margin are labelled
+       extracted, and the layout faults rbl_via and rwl15_strap fail through the core.

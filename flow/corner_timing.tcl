@@ -26,6 +26,13 @@ foreach port $inputs {
   }
 }
 
+# LATCH TO PORT
+# The bridges of the co-simulation carry the routed delay from each latch's Q to its port.
+foreach port [get_ports {men_q read_q write_q addr_q[*] din_q[*]}] {
+  puts "@@ port [get_name $port]"
+  report_checks -path_delay max -to $port -unconstrained {*}$report_options
+}
+
 # CLOCK TREE
 puts "@@ clock latency"
 report_clock_latency -digits 4

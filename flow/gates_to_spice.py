@@ -59,7 +59,7 @@ def net_name(name: str) -> str:
     if name in INPUTS:
         return INPUTS[name]
     if name in OUTPUTS:
-        return OUTPUTS[name] + "_logic"
+        return OUTPUTS[name]
     return "n_" + re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
@@ -101,7 +101,7 @@ def convert(netlist: Path, cells: dict) -> tuple[list[str], Counter, Counter]:
         raise NetlistError(f"no standard cells found in {netlist}")
 
     nodes = " ".join(lines).split()
-    for port, node in list(INPUTS.items()) + [(port, name + "_logic") for port, name in OUTPUTS.items()]:
+    for port, node in list(INPUTS.items()) + list(OUTPUTS.items()):
         if node not in nodes:
             raise NetlistError(f"port {port} is not connected to any cell")
     return lines, used, skipped
@@ -115,15 +115,13 @@ def write(lines: list[str], used: Counter, skipped: Counter, netlist: Path, outp
         "* Cells: " + ", ".join(f"{cell} x{count}" for cell, count in sorted(used.items())),
         "* Left out, no devices: " + (", ".join(f"{cell} x{count}" for cell, count in sorted(skipped.items())) or "none"),
         "* Physical cells kept for their leakage: " + (", ".join(leaky) or "none in this netlist"),
-        "* Needs the kit's standard-cell SPICE and tac8t_ctrl_buffer (cells/tac8t_ctrl_buffer.spice).",
+        "* Needs the kit's standard-cell SPICE. Its outputs drive the control buffers of the core.",
         "",
         f".subckt {SUBCIRCUIT} " + " ".join(PORTS[:8]),
     ]
     for start in range(8, len(PORTS), 16):
         text.append("+ " + " ".join(PORTS[start:start + 16]))
-    text += ["", "* CELLS"] + lines + ["", "* OUTPUT BUFFERS"]
-    for name in OUTPUTS.values():
-        text.append(f"xbuf_{name} {name}_logic {name} vdd vss tac8t_ctrl_buffer")
+    text += ["", "* CELLS"] + lines
     text += ["", f".ends {SUBCIRCUIT}", ""]
     output.write_text("\n".join(text))
 

@@ -4,26 +4,21 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from tac8t.margins import current_at, sense_trip
 from tac8t.printed import FigureError, read_figures, require
 from tac8t.rawfile import RawFileError, read_raw
 from tac8t.kit import SetupError, command_deck, run_ngspice
 from tac8t.snm import MeasurementError
+from tac8t.trip import currents, currents_deck
 
 from .read_path import BlockFigures, ModelError, access_ns, rbl_ns
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 READ_DECK = ROOT / "benches" / "read.sp"
-SELECTED_WORDLINE = "rwl15"
 CAP_RAMP_NS = 0.5
-
 
 class BenchError(RuntimeError):
     pass
-
 
 # DECKS AND RUNS
 
@@ -37,7 +32,6 @@ def build_deck(path: Path, params: dict[str, str] | None = None) -> str:
 
     return command_deck(path, set_params)
 
-
 def simulate(name: str, text: str, folder: Path) -> str:
     try:
         log_text = run_ngspice(folder, text)
@@ -47,94 +41,12 @@ def simulate(name: str, text: str, folder: Path) -> str:
     print(f"ran {name} in {folder}, exit status 0", flush=True)
     return log_text
 
-
 def run_block(name: str, folder: Path, wanted: list[str], params=None) -> dict[str, float]:
     log_text = simulate(f"{name}.sp", build_deck(DECKS / f"{name}.sp", params), folder)
     try:
         return require(read_figures(log_text), wanted)
     except FigureError as error:
         raise BenchError(f"{name}.sp in {folder}: {error}") from None
-
-
-# NETLIST
-
-def read_netlist(path: Path, seen=None) -> str:
-    seen = seen or set()
-    if path in seen:
-        return ""
-    seen.add(path)
-    lines = []
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include":
-            lines.append(read_netlist((path.parent / words[1]).resolve(), seen))
-        else:
-            lines.append(line)
-    return "\n".join(lines)
-
-
-def spice_number(word: str) -> float:
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?[a-z]*", word.lower())
-    if not match:
-        raise BenchError(f"cannot read the value '{word}'")
-    scale = {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    return float(match.group(1)) * scale[match.group(2)]
-
-
-def drawn_wordline_ff(netlist: str) -> float:
-    match = re.search(r"^\.subckt tac8t_column\b.*?^\.ends", netlist, flags=re.M | re.S | re.I)
-    if not match:
-        raise BenchError("the netlist holds no tac8t_column")
-    body = match.group(0)
-    if "xcell15_q" not in body:
-        raise BenchError("the netlist's tac8t_column is not the flat extraction of the drawn column")
-
-    # Every capacitor on the selected wordline, whatever its other end
-    total = 0.0
-    for line in body.splitlines():
-        words = line.split()
-        if len(words) >= 4 and words[0][0] in "cC" and SELECTED_WORDLINE in (words[1], words[2]):
-            total += spice_number(words[3])
-    if total <= 0:
-        raise BenchError(f"the extracted tac8t_column has no capacitance on {SELECTED_WORDLINE}")
-    return 16 * total * 1e15
-
-
-# STACK, KEEPER AND TRIP
-
-def currents(folder: Path, vdd: float) -> dict[str, float]:
-    simulate("currents.sp", build_deck(DECKS / "currents.sp"), folder)
-    sweep = read_raw(folder / "currents.raw")
-    rbl, sout = sweep["v(rbl)"], sweep["v(sout)"]
-    stack, keeper = sweep["i(i_stack)"], sweep["i(i_keeper)"]
-    if float(sweep["q"].min()) < 0.8 * vdd:
-        raise BenchError(f"currents.sp in {folder}: the stack cell lost its stored 1")
-    if abs(float(rbl.max()) - vdd) > 2e-3:
-        raise BenchError(f"currents.sp in {folder}: the sweep ends at {rbl.max():g} V, not at VDD {vdd:g} V")
-
-    trip = sense_trip(rbl, sout, vdd)
-    figures = {
-        "v_trip_mv": trip * 1e3,
-        "i_stack_ua": current_at(rbl, stack, trip) * 1e6,
-        "i_keeper_ua": current_at(rbl, keeper, trip) * 1e6,
-    }
-    if figures["i_stack_ua"] <= 0 or figures["i_keeper_ua"] <= 0:
-        raise BenchError(f"currents.sp in {folder}: stack or keeper current has the wrong sign")
-
-    # RWL level where the stack reaches half its full current
-    turn_on = read_raw(folder / "wordline.raw")
-    rwl, on = turn_on["v(rwl)"], turn_on["i(i_stack)"]
-    if float(turn_on["q"].min()) < 0.8 * vdd:
-        raise BenchError(f"currents.sp in {folder}: the wordline sweep cell lost its stored 1")
-    half = 0.5 * on[-1]
-    above = np.flatnonzero(on >= half)
-    if on[-1] <= 0 or above.size == 0 or above[0] == 0:
-        raise BenchError(f"currents.sp in {folder}: the stack current does not rise with RWL")
-    k = above[0]
-    level = rwl[k - 1] + (half - on[k - 1]) / (on[k] - on[k - 1]) * (rwl[k] - rwl[k - 1])
-    figures["rwl_level_mv"] = float(level) * 1e3
-    return figures
-
 
 # TRANSISTOR READ
 
@@ -157,7 +69,6 @@ def transistor_read(folder: Path) -> tuple[float, float]:
         raise BenchError(f"read.sp in {folder}: {figures['unresolved_cells']:g} unresolved cells")
     return figures["access_ns"], margin
 
-
 # MODEL AGAINST THE READ
 
 def main() -> int:
@@ -167,22 +78,20 @@ def main() -> int:
                 raise BenchError(f"{key} is not set")
         top = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        wordline_ff = drawn_wordline_ff(read_netlist(Path(os.environ["SIGNOFF_NETLIST"])))
 
         found = {"vdd_v": vdd}
-        found.update(currents(top / "currents", vdd))
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        found.update(currents(top / "currents", currents_deck(header, [os.environ["SIGNOFF_NETLIST"]]), vdd))
+        print(f"ran currents.sp in {top / 'currents'}, exit status 0", flush=True)
         rwl_level_mv = found.pop("rwl_level_mv")
+        found.pop("i_leak15_na")
         v_trip = f"{found['v_trip_mv'] / 1000:.5f}"
 
-        timing = run_block("timing", top / "timing", ["timing_ns", "rwl_en_edge_ns"])
-        found["t_timing_ns"] = timing["timing_ns"]
-
-        row = run_block("row", top / "row", ["row_ns"], {
-            "rwl_en_edge": f"{timing['rwl_en_edge_ns']:.5f}n",
-            "c_wordline_drawn": f"{wordline_ff:.4f}f",
-            "rwl_level": f"{rwl_level_mv / 1000:.5f}",
-        })
-        found["t_row_ns"] = row["row_ns"]
+        # Timing chain and row driver into its wordline, on the drawn core alone
+        path = run_block("core_path", top / "core_path", ["timing_ns", "row_ns"],
+                         {"rwl_level": f"{rwl_level_mv / 1000:.5f}"})
+        found["t_timing_ns"] = path["timing_ns"]
+        found["t_row_ns"] = path["row_ns"]
 
         cap = run_block("rbl_cap", top / "rbl_cap", ["c_rbl_ff"], {
             "v_trip": v_trip, "ramp": f"{CAP_RAMP_NS}n"})
@@ -203,7 +112,6 @@ def main() -> int:
         print(f"model.bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"c_wordline_drawn_ff = {wordline_ff:.3f}")
     print(f"t_timing_ns = {block.t_timing_ns:.4f}")
     print(f"rwl_level_mv = {rwl_level_mv:.1f}")
     print(f"t_row_ns = {block.t_row_ns:.4f}")
@@ -211,6 +119,7 @@ def main() -> int:
     print(f"v_trip_mv = {block.v_trip_mv:.1f}")
     print(f"i_stack_ua = {block.i_stack_ua:.3f}")
     print(f"i_keeper_ua = {block.i_keeper_ua:.3f}")
+    print(f"keeper_stack_pct = {100 * block.i_keeper_ua / block.i_stack_ua:.2f}")
     print(f"t_rbl_ns = {rbl_ns(block):.4f}")
     print(f"t_sense_ns = {block.t_sense_ns:.4f}")
     print(f"model_access_ns = {model:.4f}")
@@ -218,7 +127,6 @@ def main() -> int:
     print(f"read_error_pct = {abs(model - read) / read * 100:.2f}")
     print(f"read_rbl_margin_mv = {read_margin:.1f}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -35,6 +35,9 @@ CHAIN_RUNS = {"cold_1v0": (1.0, -40.0), "hot_1v0": (1.0, 125.0), "liberty": (1.0
 
 DATA_PINS = ["wen"] + [f"addr[{bit}]" for bit in range(4)] + [f"din[{bit}]" for bit in range(16)]
 ENABLE_PINS = ["men", "rst_n"]
+PORT_GROUPS = {"enable": ["men_q", "read_q", "write_q"], "addr": [f"addr_q[{bit}]" for bit in range(4)],
+               "din": [f"din_q[{bit}]" for bit in range(16)]}
+LATCH_Q = re.compile(r"/Q \(sg13g2_dlhq_1\)$")
 
 # Output ports have no output delay on purpose, so these two warnings are expected.
 EXPECTED_WARNING = re.compile(r"^Warning: There are \d+ (output ports missing set_output_delay|unconstrained endpoints)\.$")
@@ -201,6 +204,21 @@ def setup_margin(path: dict) -> float:
     return path["slack"]
 
 
+def port_delay(text: str) -> float:
+    """Delay from the latch's Q to the output port along the latest path into that port."""
+    q_time = arrival = None
+    for line in text.splitlines():
+        two = TWO_COLUMNS.match(line)
+        one = ONE_COLUMN.match(line)
+        if two and LATCH_Q.search(two.group(3)):
+            q_time = float(two.group(2))
+        elif one and one.group(2) == "data arrival time" and arrival is None:
+            arrival = float(one.group(1))
+    if q_time is None or arrival is None:
+        raise FlowError("a latch-to-port report holds no latch Q or no arrival time")
+    return arrival - q_time
+
+
 def check_setup(text: str) -> None:
     for line in text.strip().splitlines():
         if EXPECTED_WARNING.match(line) or OUTPUT_PORT.match(line.strip()):
@@ -233,7 +251,16 @@ def time_corner(corner: str, derates: tuple[float, float], folder: Path) -> dict
             raise FlowError(f"{corner} timing: the report for {pin} starts elsewhere")
         pins[pin] = {"min": shortest, "max": longest}
 
+    ports = {}
+    for group, names in PORT_GROUPS.items():
+        for name in names:
+            key = f"port {name}"
+            if key not in parts:
+                raise FlowError(f"{corner} timing: no latch-to-port report for {name}")
+            ports[name] = port_delay(parts[key])
+
     result = {
+        "ports": ports,
         "derates": derates,
         "latency": holds[0]["latency"],
         "hold": min(path["slack"] for path in holds),
@@ -280,22 +307,46 @@ def bridge_delays(text: str) -> dict[str, dict[str, float]]:
     """The per-supply delays of the macro bench's bridges, by Liberty corner."""
     found = {name: {"fast": float(fast), "typical": float(typical), "slow": float(slow)}
              for name, fast, typical, slow in BRIDGE_PARAM.findall(text)}
-    missing = [name for name in ("ctrl_open_delay", "ctrl_hold_path_delay", "ctrl_setup_path_delay") if name not in found]
+    missing = [name for name in BRIDGE_NAMES if name not in found]
     if missing:
         raise FlowError(f"{BRIDGES}: no per-supply .param {', '.join(missing)}")
     return found
 
 
+def wanted_bridges(timing: dict) -> dict[str, float]:
+    """Each bridge delay of the co-simulation as this flow's timing at one corner gives it."""
+    pins = timing["pins"]
+    wanted = {
+        "ctrl_open_delay": timing["tree_max"],
+        "ctrl_open_early_delay": timing["tree_min"],
+        "ctrl_hold_path_delay": min(pins[name]["min"]["pin_delay"] for name in DATA_PINS),
+        "ctrl_setup_path_delay": max(pins[name]["max"]["pin_delay"] for name in ENABLE_PINS),
+        "ctrl_enable_hold_path_delay": min(pins[name]["min"]["pin_delay"] for name in ENABLE_PINS),
+        "ctrl_data_setup_path_delay": max(pins[name]["max"]["pin_delay"] for name in DATA_PINS),
+    }
+    for group, names in PORT_GROUPS.items():
+        wanted[f"ctrl_{group}_port_delay"] = max(timing["ports"][name] for name in names)
+    return wanted
+
+
+BRIDGE_NAMES = ["ctrl_open_delay", "ctrl_open_early_delay", "ctrl_hold_path_delay", "ctrl_setup_path_delay",
+                "ctrl_enable_hold_path_delay", "ctrl_data_setup_path_delay"] + \
+               [f"ctrl_{group}_port_delay" for group in PORT_GROUPS]
+
+
+def write_bridges(results: dict, target: Path) -> None:
+    """The bridge parameters as cells/tac8t_ctrl_io.spice writes them, for copying after a change."""
+    wanted = {corner: wanted_bridges(timing) for corner, timing in results.items()}
+    lines = [f".param {name} = {{vdd > 1.26 ? {wanted['fast'][name]:.3f}n : (vdd > 1.1 ? "
+             f"{wanted['typical'][name]:.3f}n : {wanted['slow'][name]:.3f}n)}}" for name in BRIDGE_NAMES]
+    target.write_text("\n".join(lines) + "\n")
+
+
 def check_bridges(results: dict, text: str) -> None:
-    """The bridges must carry this flow's tree delay and pin paths, to the picosecond."""
+    """The bridges must carry this flow's tree delay, pin paths and port delays, to the picosecond."""
     bridges = bridge_delays(text)
     for corner, timing in results.items():
-        wanted = {
-            "ctrl_open_delay": timing["tree_max"],
-            "ctrl_hold_path_delay": min(timing["pins"][name]["min"]["pin_delay"] for name in DATA_PINS),
-            "ctrl_setup_path_delay": max(timing["pins"][name]["max"]["pin_delay"] for name in ENABLE_PINS),
-        }
-        for name, value in wanted.items():
+        for name, value in wanted_bridges(timing).items():
             if abs(bridges[name][corner] - value) > 0.001:
                 raise FlowError(f"{BRIDGES}: {name} carries {bridges[name][corner]:.3f} ns at the {corner} "
                                 f"corner, the flow gives {value:.4f} ns")
@@ -344,6 +395,7 @@ def main() -> int:
             raise FlowError(f"hold slack of {pin}: hand figure {hand:.4f} ns against the flow's {flow_slack:.4f} ns")
         write_pin_table(results, folder / "pin_paths.txt")
         check_gate_netlist(folder)
+        write_bridges(results, folder / "bridges.txt")
         check_bridges(results, BRIDGES.read_text())
     except (FlowError, SetupError, OSError, ValueError) as error:
         print(f"flow_bench: {error}", file=sys.stderr)
@@ -375,6 +427,8 @@ def main() -> int:
         for group, names in (("data_pins", DATA_PINS), ("enable_pins", ENABLE_PINS)):
             figures[f"{group}_min_{corner}_ns"] = min(timing["pins"][name]["min"]["pin_delay"] for name in names)
             figures[f"{group}_max_{corner}_ns"] = max(timing["pins"][name]["max"]["pin_delay"] for name in names)
+        for group, names in PORT_GROUPS.items():
+            figures[f"port_{group}_max_{corner}_ns"] = max(timing["ports"][name] for name in names)
 
     print(f"# hand hold check on {pin} at the slow corner; every pin path is in {folder / 'pin_paths.txt'}")
     for name, value in figures.items():

@@ -45,10 +45,10 @@ def sampled_word(time, dout, at, vdd):
     return word, undecided
 
 
-def score(time, dout, vdd, reads):
-    """Correct bits of the checkerboard reads, wrong bits of the wake and address reads."""
+def tally(time, dout, vdd, reads):
+    """Correct bits of the checkerboard reads, and wrong bits of every other kind of read."""
     correct = 0
-    wrong_bits = {"wake": 0, "address": 0}
+    wrong_bits = {"wake": 0, "address": 0, "setup": 0}
     for at, kind, expect in reads:
         word, undecided = sampled_word(time, dout, at, vdd)
         wrong = bin(((word ^ expect) | undecided) & 0xFFFF).count("1")
@@ -58,17 +58,24 @@ def score(time, dout, vdd, reads):
             wrong_bits[kind] += wrong
         else:
             raise MeasurementError(f"unknown read kind {kind!r}")
+    return correct, wrong_bits
+
+
+def score(time, dout, vdd, reads):
+    """Correct bits of the checkerboard reads, wrong bits of the wake and address reads."""
+    correct, wrong_bits = tally(time, dout, vdd, reads)
     return correct, wrong_bits["wake"], wrong_bits["address"]
+
+
+def dout_record(folder):
+    """Time, supply and the sixteen DOUT records of a run's dout.raw."""
+    raw = read_raw(os.path.join(folder, "dout.raw"))
+    return raw.scale, float(raw["clk"].max()), [raw[f"v(q{bit})"] for bit in range(BITS)]
 
 
 def main(argv: list[str]) -> int:
     try:
-        folder = run_folder(argv)
-        raw = read_raw(os.path.join(folder, "dout.raw"))
-        time = raw.scale
-        clock = raw["clk"]
-        vdd = float(clock.max())
-        dout = [raw[f"v(q{bit})"] for bit in range(BITS)]
+        time, vdd, dout = dout_record(run_folder(argv))
         correct, wake_wrong, address_wrong = score(time, dout, vdd, read_expected())
     except (RawFileError, MeasurementError, KeyError, OSError) as error:
         print(f"macro_bench: {error}", file=sys.stderr)

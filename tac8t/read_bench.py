@@ -1,28 +1,45 @@
-import os
+import re
 import sys
+from pathlib import Path
 
-from .margins import current_at, rbl_margin, sense_trip
+from .kit import SetupError
+from .margins import rbl_margin
 from .rawfile import RawFileError, read_raw, run_folder
 from .snm import MeasurementError
+from .trip import ROOT, currents, currents_deck
 
 COLUMNS_HOLDING_ZERO = 15
 
+# The drawn column's extraction hides its own keeper and sense, so the DC sweep takes them from
+# the schematic, as a copy with a planted fault sees them.
+SCHEMATIC_CELLS = [ROOT / "cells" / "tac8t_cell.spice", ROOT / "cells" / "tac8t_sense.spice"]
 
-def margins(folder: str) -> tuple[float, float, dict[str, float]]:
-    trip_run = read_raw(os.path.join(folder, "sense_trip.raw"))
-    vin = trip_run["vin"]
 
-    # the trip ramp ends exactly at the supply
-    vdd = float(vin.max())
-    trip = sense_trip(vin, trip_run["out"], vdd)
+def run_header(folder: Path) -> str:
+    """The corner header of the run's own deck, down to its cells, for the DC current bench."""
+    lines = (folder / "run.sp").read_text().splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and Path(words[1]).name == "cells.spice":
+            return "\n".join(lines[1:number])
+    raise MeasurementError(f"{folder / 'run.sp'}: no '.include .../cells.spice' to end the corner header at")
 
-    # keeper fully on, both ramped with the trip sweep
-    stack = current_at(vin, trip_run["i(stack)"], trip)
-    keeper = current_at(vin, trip_run["i(keeper)"], trip)
-    leak = float(trip_run["i(leak)"][-1])
-    if stack <= 0 or keeper <= 0 or leak <= 0:
-        raise MeasurementError(f"stack {stack:g} A, keeper {keeper:g} A and leakage {leak:g} A must all flow")
-    currents = {
+
+def margins(folder: Path) -> tuple[float, float, dict[str, float]]:
+    header = run_header(folder)
+    found = re.search(r"^\.param vdd=(\S+)$", header, re.M)
+    if not found:
+        raise MeasurementError(f"{folder / 'run.sp'}: no '.param vdd=' in the corner header")
+    vdd = float(found.group(1))
+    deck = currents_deck(header, SCHEMATIC_CELLS)
+    found = currents(folder / "currents", deck, vdd)
+    trip = found["v_trip_mv"] / 1e3
+    stack, keeper = found["i_stack_ua"] * 1e-6, found["i_keeper_ua"] * 1e-6
+
+    leak = found["i_leak15_na"] * 1e-9
+    if leak <= 0:
+        raise MeasurementError(f"the leakage of fifteen cells must flow into RBL, is {leak:g} A")
+    figures = {
         "stack_ua": stack * 1e6,
         "keeper_ua": keeper * 1e6,
         "leak15_na": leak * 1e9,
@@ -30,7 +47,7 @@ def margins(folder: str) -> tuple[float, float, dict[str, float]]:
         "keeper_leak_ratio": keeper / leak,
     }
 
-    hold = read_raw(os.path.join(folder, "rbl_hold.raw"))
+    hold = read_raw(folder / "rbl_hold.raw")
     worst = None
     for column in range(COLUMNS_HOLDING_ZERO):
         name = f"rbl{column}"
@@ -39,19 +56,19 @@ def margins(folder: str) -> tuple[float, float, dict[str, float]]:
         except MeasurementError as error:
             raise MeasurementError(f"rbl_hold.raw, {name}: {error}") from None
         worst = value if worst is None else min(worst, value)
-    return trip, worst, currents
+    return trip, worst, figures
 
 
 def main(argv: list[str]) -> int:
     try:
-        folder = run_folder(argv)
-        trip, margin, currents = margins(folder)
-    except (RawFileError, MeasurementError, KeyError) as error:
+        folder = Path(run_folder(argv))
+        trip, margin, figures = margins(folder)
+    except (RawFileError, MeasurementError, SetupError, KeyError, OSError, ValueError) as error:
         print(f"read_bench: {error}", file=sys.stderr)
         return 1
     print(f"sense_trip_mv = {trip * 1e3:.1f}")
     print(f"rbl_margin_mv = {margin * 1e3:.1f}")
-    for name, value in currents.items():
+    for name, value in figures.items():
         print(f"{name} = {value:.5g}")
     return 0
 

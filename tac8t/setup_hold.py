@@ -21,10 +21,14 @@ PINS_EDGE_PS = 100
 WORDS = {0: 0x0000, 15: 0xFFFF}
 OTHER_WORD = 0x5555
 
+# Bridge sets of tac8t_ctrl_io: a setup case takes every pin's longest routed path and the
+# earliest branch of OPEN's tree, a hold case every pin's shortest and the latest branch.
+BRIDGE_SETS = {"setup": 1, "hold": 2}
+
 # Offsets searched, in ns before the edge (setup) or after it (hold)
-SETUP_RANGE = (-1.0, 3.0)
+SETUP_RANGE = (-1.0, 4.0)
 HOLD_RANGE = (-0.5, 0.5)
-STEPS = 4
+STEPS = 5
 
 
 class BenchError(RuntimeError):
@@ -114,7 +118,7 @@ def sources(case: Case, offset_ns: float) -> list[str]:
 
 
 def cell(bit: int, word: int, name: str) -> str:
-    return f"xmacro.xcol{bit}.xcell{word}_{name}"
+    return f"xmacro.xcore.xcol{bit}_xcell{word}_{name}"
 
 
 def initial_state(case: Case) -> list[str]:
@@ -128,11 +132,11 @@ def initial_state(case: Case) -> list[str]:
     for bit in range(BITS):
         one = (case.dout_start >> bit) & 1
         master, slave = ("{vdd}", "0") if one else ("0", "{vdd}")
-        lines.append(f".ic v(xmacro.xout{bit}.m)={master} v(xmacro.xout{bit}.s)={slave} v(q{bit})={master}")
+        lines.append(f".ic v(xmacro.xcore.xout{bit}_m)={master} v(xmacro.xcore.xout{bit}_s)={slave} v(q{bit})={master}")
 
         # an idle macro keeps its read bitlines clamped, an enabled one precharged
         rbl = "{vdd}" if case.fixed.get("men", case.before) else "0"
-        lines.append(f".ic v(xmacro.rbl{bit})={rbl} v(xmacro.wbl{bit})={{vdd}} v(xmacro.wblb{bit})={{vdd}}")
+        lines.append(f".ic v(xmacro.xcore.rbl{bit})={rbl} v(xmacro.xcore.wbl{bit})={{vdd}} v(xmacro.xcore.wblb{bit})={{vdd}}")
     return lines
 
 
@@ -146,6 +150,7 @@ def deck(case: Case, offset_ns: float, header: str, netlist: str) -> str:
         f".include {netlist}",
         f'.model tac8t_ctrl_sim d_cosim(simulation="ivlng" sim_args=["{ROOT}/build/rtl/tac8t_ctrl"] '
         "delay={ctrl_latch_delay})",
+        f".param ctrl_bridges={BRIDGE_SETS[case.kind]}",
         ".csparam vsup={vdd}",
         "vdd vdd 0 {vdd}",
         "vclk clk_s 0 pulse(0 {vdd} 4.95n 100p 100p 12.4n 25n)",
@@ -156,7 +161,7 @@ def deck(case: Case, offset_ns: float, header: str, netlist: str) -> str:
         ".save v(clk) " + " ".join(watched),
         f".include {ROOT}/benches/inc/save_cells.inc",
         ".option klu xtrtol=7",
-        f".tran 0.5n {CHECK_NS}n",
+        f".tran 0.1n {CHECK_NS}n",
         ".control",
         "set num_threads=1",
         "run",

@@ -14,9 +14,9 @@ MODEL_PATH = "$ROOT/build/rtl/tac8t_ctrl"
 # Corner, supply, temperature and the delays that the cell file must pick at that supply (ps)
 CASES = {
     "tt": ("mos_tt", "1.2", "27",
-           {"ctrl_latch_ps": 245, "ctrl_open_tree_ps": 219, "ctrl_setup_path_ps": 604, "ctrl_hold_path_ps": 354}),
+           {"ctrl_latch_ps": 210, "ctrl_open_tree_ps": 218, "ctrl_setup_path_ps": 604, "ctrl_hold_path_ps": 354}),
     "ss_1v0": ("mos_ss", "1.0", "-40",
-               {"ctrl_latch_ps": 470, "ctrl_open_tree_ps": 403, "ctrl_setup_path_ps": 1197, "ctrl_hold_path_ps": 569}),
+               {"ctrl_latch_ps": 403, "ctrl_open_tree_ps": 403, "ctrl_setup_path_ps": 1197, "ctrl_hold_path_ps": 569}),
 }
 
 BROKEN_RUN = re.compile(r"Timestep too small|simulation\(s\) aborted|d_cosim failed|Cannot open|Unable to open")

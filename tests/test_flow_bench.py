@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from tac8t.flow_bench import (DATA_PINS, ENABLE_PINS, FlowError, bridge_delays, check_bridges, hand_check,
-                              parse_path, sections, setup_margin, split_paths)
+                              parse_path, port_delay, sections, setup_margin, split_paths, write_bridges)
 
 CASE = Path(__file__).resolve().parent / "cases" / "flow_hold_path_wen_slow.txt"
 
@@ -62,18 +62,31 @@ def test_setup_margin_counts_the_borrow_left():
 
 BRIDGE_TEXT = """
 .param ctrl_open_delay = {vdd > 1.26 ? 0.155n : (vdd > 1.1 ? 0.219n : 0.403n)}
+.param ctrl_open_early_delay = {vdd > 1.26 ? 0.145n : (vdd > 1.1 ? 0.209n : 0.393n)}
 .param ctrl_hold_path_delay = {vdd > 1.26 ? 0.241n : (vdd > 1.1 ? 0.354n : 0.569n)}
 .param ctrl_setup_path_delay = {vdd > 1.26 ? 0.408n : (vdd > 1.1 ? 0.604n : 1.197n)}
+.param ctrl_enable_hold_path_delay = {vdd > 1.26 ? 0.100n : (vdd > 1.1 ? 0.100n : 0.100n)}
+.param ctrl_data_setup_path_delay = {vdd > 1.26 ? 0.541n : (vdd > 1.1 ? 0.654n : 0.869n)}
+.param ctrl_enable_port_delay = {vdd > 1.26 ? 0.400n : (vdd > 1.1 ? 0.400n : 0.400n)}
+.param ctrl_addr_port_delay = {vdd > 1.26 ? 0.100n : (vdd > 1.1 ? 0.100n : 0.100n)}
+.param ctrl_din_port_delay = {vdd > 1.26 ? 0.120n : (vdd > 1.1 ? 0.120n : 0.120n)}
 """
 
 
 def corner_timing(tree, shortest, longest):
+    """Unequal paths inside each group, so that a swapped min and max shows."""
     pins = {name: {"min": {"pin_delay": shortest + 0.1}, "max": {"pin_delay": shortest + 0.2}}
             for name in DATA_PINS}
     pins["wen"]["min"]["pin_delay"] = shortest
-    pins.update({name: {"min": {"pin_delay": 0.1}, "max": {"pin_delay": longest - 0.1}} for name in ENABLE_PINS})
+    pins["addr[2]"]["max"]["pin_delay"] = shortest + 0.25
+    pins["din[3]"]["max"]["pin_delay"] = shortest + 0.3
+    pins.update({name: {"min": {"pin_delay": 0.2}, "max": {"pin_delay": longest - 0.1}} for name in ENABLE_PINS})
     pins["men"]["max"]["pin_delay"] = longest
-    return {"tree_max": tree, "pins": pins}
+    pins["rst_n"]["min"]["pin_delay"] = 0.1
+    ports = {"men_q": 0.3, "read_q": 0.4, "write_q": 0.35}
+    ports.update({f"addr_q[{bit}]": 0.1 - 0.01 * (bit != 1) for bit in range(4)})
+    ports.update({f"din_q[{bit}]": 0.12 - 0.01 * (bit != 9) for bit in range(16)})
+    return {"tree_max": tree, "tree_min": tree - 0.01, "pins": pins, "ports": ports}
 
 
 FLOW_FIGURES = {
@@ -90,6 +103,33 @@ def test_bridges_carrying_the_flow_figures_pass():
 def test_stale_bridge_fails():
     with pytest.raises(FlowError, match="ctrl_hold_path_delay"):
         check_bridges(FLOW_FIGURES, BRIDGE_TEXT.replace("0.569n", "0.350n"))
+
+
+def test_bridges_written_by_the_flow_read_back(tmp_path):
+    write_bridges(FLOW_FIGURES, tmp_path / "bridges.txt")
+    check_bridges(FLOW_FIGURES, (tmp_path / "bridges.txt").read_text())
+
+
+def test_stale_setup_or_port_bridge_fails():
+    with pytest.raises(FlowError, match="ctrl_data_setup_path_delay"):
+        check_bridges(FLOW_FIGURES, BRIDGE_TEXT.replace("0.869n", "0.769n"))
+    with pytest.raises(FlowError, match="ctrl_enable_port_delay"):
+        check_bridges(FLOW_FIGURES, BRIDGE_TEXT.replace("0.400n : (vdd > 1.1 ? 0.400n : 0.400n)",
+                                                        "0.400n : (vdd > 1.1 ? 0.400n : 0.300n)"))
+
+
+def test_port_delay_is_taken_from_the_latch_q():
+    report = """Startpoint: men_q$_DLATCH_P_ (positive level-sensitive latch clocked by open)
+Endpoint: men_q (output port)
+   0.1000    0.1000   clock open (rise edge)
+   0.2000    0.3000 ^ men_q$_DLATCH_P_/Q (sg13g2_dlhq_1)
+   0.1500    0.4500 ^ output44/X (sg13g2_buf_1)
+   0.0100    0.4600 ^ men_q (out)
+             0.4600   data arrival time
+"""
+    assert port_delay(report) == pytest.approx(0.16)
+    with pytest.raises(FlowError):
+        port_delay(report.replace("(sg13g2_dlhq_1)", "(sg13g2_buf_1)"))
 
 
 def test_missing_bridge_parameter_fails():

@@ -64,37 +64,6 @@ def test_trip_at_or_above_supply_raises():
 
 # BENCH HELPERS
 
-EXTRACTED = """.subckt tac8t_column wbl wblb rbl rwl14 rwl15 sout vdd vss
-X0 rbl rwl15 xcell15_xread_mid vss sg13_lv_nmos w=0.6u l=0.13u
-Cw1 rbl rwl15 0.2f
-Cw2 rwl15 vss 5e-16
-Cw3 rwl14 vss 9e-16
-c4 xcell15_q rwl15 0.3F
-.ends tac8t_column
-"""
-
-
-@pytest.mark.parametrize("word, value", [("2.5e-16", 2.5e-16), ("0.3f", 3e-16), ("1.2PF", 1.2e-12), (".5meg", 5e5)])
-def test_spice_value(word, value):
-    assert bench.spice_number(word) == pytest.approx(value, rel=1e-12)
-
-
-def test_drawn_wordline_sums_every_capacitor_on_rwl15():
-    assert bench.drawn_wordline_ff(EXTRACTED) == pytest.approx(16 * 1.0, rel=1e-9)
-
-
-def test_schematic_column_is_refused():
-    schematic = ".subckt tac8t_column rbl rwl15 vdd vss\nxcell15 rbl rwl15 vdd vss tac8t_cell\n.ends\n"
-    with pytest.raises(bench.BenchError, match="extraction"):
-        bench.drawn_wordline_ff(schematic)
-
-
-@pytest.mark.parametrize("word", ["f", "--1", "1.2.3", ""])
-def test_garbled_spice_value_raises(word):
-    with pytest.raises(bench.BenchError):
-        bench.spice_number(word)
-
-
 def test_deck_parameter_that_is_not_there_raises(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")

@@ -15,6 +15,8 @@ tac8t_ctrl_io: latch, hold, reset and delay check through d_cosim
 .csparam setup_path_delay={ctrl_setup_path_delay}
 .csparam hold_path_delay={ctrl_hold_path_delay}
 .csparam out_edge={ctrl_out_edge}
+.csparam enable_port={ctrl_enable_port_delay}
+.csparam addr_port={ctrl_addr_port_delay}
 
 * SUPPLY
 vvdd vdd 0 {vdd}
@@ -73,29 +75,53 @@ xctrl open rst_n men wen a3 a2 a1 a0
 + vdd vss tac8t_ctrl_io
 
 * LOADS
-cload_men_q men_q 0 30f
-cload_read_q read_q 0 30f
-cload_write_q write_q 0 30f
-cload_aq3 aq3 0 30f
-cload_aq2 aq2 0 30f
-cload_aq1 aq1 0 30f
-cload_aq0 aq0 0 30f
-cload_dq15 dq15 0 30f
-cload_dq14 dq14 0 30f
-cload_dq13 dq13 0 30f
-cload_dq12 dq12 0 30f
-cload_dq11 dq11 0 30f
-cload_dq10 dq10 0 30f
-cload_dq9 dq9 0 30f
-cload_dq8 dq8 0 30f
-cload_dq7 dq7 0 30f
-cload_dq6 dq6 0 30f
-cload_dq5 dq5 0 30f
-cload_dq4 dq4 0 30f
-cload_dq3 dq3 0 30f
-cload_dq2 dq2 0 30f
-cload_dq1 dq1 0 30f
-cload_dq0 dq0 0 30f
+* Each output drives a control buffer of the core, which drives 30 fF.
+xbuf_men_q men_q men_q_pin vdd vss tac8t_ctrl_buffer
+cload_men_q men_q_pin 0 30f
+xbuf_read_q read_q read_q_pin vdd vss tac8t_ctrl_buffer
+cload_read_q read_q_pin 0 30f
+xbuf_write_q write_q write_q_pin vdd vss tac8t_ctrl_buffer
+cload_write_q write_q_pin 0 30f
+xbuf_aq3 aq3 aq3_pin vdd vss tac8t_ctrl_buffer
+cload_aq3 aq3_pin 0 30f
+xbuf_aq2 aq2 aq2_pin vdd vss tac8t_ctrl_buffer
+cload_aq2 aq2_pin 0 30f
+xbuf_aq1 aq1 aq1_pin vdd vss tac8t_ctrl_buffer
+cload_aq1 aq1_pin 0 30f
+xbuf_aq0 aq0 aq0_pin vdd vss tac8t_ctrl_buffer
+cload_aq0 aq0_pin 0 30f
+xbuf_dq15 dq15 dq15_pin vdd vss tac8t_ctrl_buffer
+cload_dq15 dq15_pin 0 30f
+xbuf_dq14 dq14 dq14_pin vdd vss tac8t_ctrl_buffer
+cload_dq14 dq14_pin 0 30f
+xbuf_dq13 dq13 dq13_pin vdd vss tac8t_ctrl_buffer
+cload_dq13 dq13_pin 0 30f
+xbuf_dq12 dq12 dq12_pin vdd vss tac8t_ctrl_buffer
+cload_dq12 dq12_pin 0 30f
+xbuf_dq11 dq11 dq11_pin vdd vss tac8t_ctrl_buffer
+cload_dq11 dq11_pin 0 30f
+xbuf_dq10 dq10 dq10_pin vdd vss tac8t_ctrl_buffer
+cload_dq10 dq10_pin 0 30f
+xbuf_dq9 dq9 dq9_pin vdd vss tac8t_ctrl_buffer
+cload_dq9 dq9_pin 0 30f
+xbuf_dq8 dq8 dq8_pin vdd vss tac8t_ctrl_buffer
+cload_dq8 dq8_pin 0 30f
+xbuf_dq7 dq7 dq7_pin vdd vss tac8t_ctrl_buffer
+cload_dq7 dq7_pin 0 30f
+xbuf_dq6 dq6 dq6_pin vdd vss tac8t_ctrl_buffer
+cload_dq6 dq6_pin 0 30f
+xbuf_dq5 dq5 dq5_pin vdd vss tac8t_ctrl_buffer
+cload_dq5 dq5_pin 0 30f
+xbuf_dq4 dq4 dq4_pin vdd vss tac8t_ctrl_buffer
+cload_dq4 dq4_pin 0 30f
+xbuf_dq3 dq3 dq3_pin vdd vss tac8t_ctrl_buffer
+cload_dq3 dq3_pin 0 30f
+xbuf_dq2 dq2 dq2_pin vdd vss tac8t_ctrl_buffer
+cload_dq2 dq2_pin 0 30f
+xbuf_dq1 dq1 dq1_pin vdd vss tac8t_ctrl_buffer
+cload_dq1 dq1_pin 0 30f
+xbuf_dq0 dq0 dq0_pin vdd vss tac8t_ctrl_buffer
+cload_dq0 dq0_pin 0 30f
 
 .control
 set num_threads=1
@@ -120,10 +146,9 @@ let din_word = din_word + (v(dq3) gt half)*8 + (v(dq2) gt half)*4 + (v(dq1) gt h
 * An unknown latch output sits at half VDD on the bridge node, while its buffer may still settle
 * to either rail, so every bridge node must be clear of half VDD.
 let undecided = 0
-foreach bridge men_q_dac read_q_dac write_q_dac aq3_dac aq2_dac aq1_dac aq0_dac dq15_dac dq14_dac
-+ dq13_dac dq12_dac dq11_dac dq10_dac dq9_dac dq8_dac dq7_dac dq6_dac dq5_dac dq4_dac dq3_dac
-+ dq2_dac dq1_dac dq0_dac
-  let undecided = undecided + (abs(v(xctrl.$bridge) - half) lt 0.1*vsup)
+foreach bridge men_q read_q write_q aq3 aq2 aq1 aq0 dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7
++ dq6 dq5 dq4 dq3 dq2 dq1 dq0
+  let undecided = undecided + (abs(v($bridge) - half) lt 0.1*vsup)
 end
 
 * Follow at 3.5 ns, hold at 7.5 ns, new word at 9.6 ns, MEN back at 11.7 ns, hold with RST_N
@@ -153,8 +178,9 @@ end
 
 * DELAY CHECKS
 * Outputs are timed at their dac_bridge node ahead of the buffer, where the delay is the configured
-* chain plus half the bridge edge. An input keeps its last level until it leaves the band between
-* 0.3 and 0.7 VDD, so a rising OPEN or MEN is timed from its 0.7 VDD crossing.
+* chain, the latch-to-port delay included, plus half the bridge edge. An input keeps its last
+* level until it leaves the band between 0.3 and 0.7 VDD, so a rising OPEN or MEN is timed from
+* its 0.7 VDD crossing.
 let open_rise = -1
 let men_rise = -1
 let aq3_rise = -1
@@ -165,16 +191,17 @@ let aq3_pin_rise = -1
 let open_reset = -1
 meas tran open_rise when v(open)=$&high rise=1
 meas tran men_rise when v(men)=$&high rise=1
-meas tran aq3_rise when v(xctrl.aq3_dac)=$&half rise=1 from=8n
-meas tran aq2_fall when v(xctrl.aq2_dac)=$&half fall=1 from=8n
-meas tran men_q_rise when v(xctrl.men_q_dac)=$&half rise=1 from=9n
-meas tran men_q_reset when v(xctrl.men_q_dac)=$&half fall=1 from=16n
+meas tran aq3_rise when v(aq3)=$&half rise=1 from=8n
+meas tran aq2_fall when v(aq2)=$&half fall=1 from=8n
+meas tran men_q_rise when v(men_q)=$&half rise=1 from=9n
+meas tran men_q_reset when v(men_q)=$&half fall=1 from=16n
 meas tran open_reset when v(open)=$&high rise=2
-meas tran aq3_pin_rise when v(aq3)=$&half rise=1 from=8n
+meas tran aq3_pin_rise when v(aq3_pin)=$&half rise=1 from=8n
 
 * OPEN to addr_q rise and fall, OPEN to men_q under reset, MEN to men_q
-let open_to_q = open_delay + latch_delay + out_edge/2
-let men_to_q = setup_path_delay + latch_delay + out_edge/2
+let open_to_q = open_delay + latch_delay + addr_port + out_edge/2
+let open_to_men_q = open_delay + latch_delay + enable_port + out_edge/2
+let men_to_q = setup_path_delay + latch_delay + enable_port + out_edge/2
 let delay_got = vector(4)
 let delay_want = vector(4)
 let delay_got[0] = aq3_rise - open_rise
@@ -183,7 +210,7 @@ let delay_got[2] = men_q_reset - open_reset
 let delay_got[3] = men_q_rise - men_rise
 let delay_want[0] = open_to_q
 let delay_want[1] = open_to_q
-let delay_want[2] = open_to_q
+let delay_want[2] = open_to_men_q
 let delay_want[3] = men_to_q
 let i = 0
 while i < 4

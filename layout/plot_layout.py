@@ -1,10 +1,15 @@
+import sys
 from pathlib import Path
 
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "gds" / "tac8t_column.gds"
-PNG = ROOT / "doc" / "column_layout.png"
+
+# cell: picture and its size in pixels
+PICTURES = {
+    "tac8t_column": ("column_layout.png", 420, 2600),
+    "tac8t_core": ("core_layout.png", 1800, 720),
+}
 
 # LAYERS, BOTTOM UP
 LAYERS = [
@@ -19,6 +24,11 @@ LAYERS = [
     ("Via1", 19, 0x000000, 0),
     ("Via2", 29, 0x604000, 0),
 ]
+
+cell = sys.argv[1] if len(sys.argv) > 1 else "tac8t_column"
+name, width, height = PICTURES[cell]
+GDS = ROOT / "build" / "gds" / f"{cell}.gds"
+PNG = ROOT / "doc" / name
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -37,5 +47,5 @@ for name, number, color, dither in LAYERS:
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
 view.zoom_fit()
-view.save_image(str(PNG), 420, 2600)
+view.save_image(str(PNG), width, height)
 print(f"wrote {PNG}")

@@ -51,9 +51,14 @@ best-case wiring).
 | ss_bcs, 1.0 V -40 C | 530.1 | 468.5 | 468.5 |
 
 The keeper holds the unselected RBL at VDD at every crossing, so both margins are VDD less the
-trip point. The column's extraction holds capacitance only, taken once from the drawing, so the
-wiring corner does not move these figures. The kit's wiring corners act on its own resistors and
-capacitors, and the column has none.
+trip point.
+
+The two rows of passives against transistors show nothing about the wiring. The column's
+extraction is capacitance at nominal wiring, taken once from the drawing, and the periphery's
+wires are fixed capacitors in cells/tac8t_wires.spice, so no wiring corner reaches the circuit:
+ff_wcs repeats ff and ss_bcs repeats ss_cold_low to the 0.1 mV. This crossing is therefore not
+covered, and it stands in signoff/pending (crossing_passives) until the extraction follows the
+wiring corner.
 
 An earlier run of the same bench on the schematic column gave margins within 1 mV of these.
 

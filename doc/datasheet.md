@@ -305,7 +305,7 @@ Junction areas are given for a mirrored pair that shares its bitline and supply 
 ![Drawn column, cell 15 at the top, periphery at the bottom](column_layout.png)
 
 The column is drawn by layout/tac8t_column.py with plain klayout.db shapes, and
-layout/plot_column.py draws the picture. Cells are mirrored in pairs, so each pair shares its
+layout/plot_layout.py draws the picture. Cells are mirrored in pairs, so each pair shares its
 WBL, WBLB and RBL contacts at one edge and its VDD, VSS, substrate ties and NWell tie at the
 other. WBL and WBLB run on Metal2 symmetric about the VDD track, RBL on Metal2 beside them, and
 both wordlines of every row on Metal3 across the cell. The periphery sits below cell 0, so cell

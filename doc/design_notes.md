@@ -236,3 +236,93 @@ deck cut to 770 ns stopped at the same point with `xtrtol=7`, and ran through wi
 (`reltol=5e-4` was tried beside it).
 
 Fix: the macro deck runs with `xtrtol=5`. The other decks keep 7.
+
+## Setup times stated from the hold bridges
+
+The setup and hold sweep had run every case on the macro's bridges, which give ADDR, DIN and WEN
+their shortest routed path and OPEN its latest tree branch, and which left out the routed delay
+from each latch's Q to its port. A setup case needs the opposite. With the flow's latch-to-port
+delays in the bridges (MEN_Q, READ_Q and WRITE_Q 0.403 ns at the slow corner, through a gate and
+a buffer; ADDR_Q 0.165 ns; DIN_Q 0.182 ns) and every pin on its longest path, the new setup
+bench (one read after idle, two writes and two reads, `signoff sim signoff/tac8t.toml setup
+--corner ss,ff,tt,sf,fs`) failed at the stated 0.25 / 0.5 / 2 ns. At 1.0 V the address and data
+then reach the decoder and the write drivers after the wordline enables, and at sf and fs a
+read of 0x0000 right after idle returned 0xFFFF at a MEN setup of 2.5 ns, because the RBL restore
+starts 0.4 ns later than the bridges had shown.
+
+Fix: the control wrapper has three bridge sets (macro, setup, hold), and every set carries the
+latch-to-port delays, which the flow bench now reports and checks against the bridges. The
+stated setup times are 1.0 ns for ADDR, DIN and WEN and 3.0 ns for MEN and RST_N, which the
+setup bench meets at all five corners (0 wrong bits). The macro bench's wake reads moved from
+2 ns to the stated 3 ns.
+
+## Co-simulation dropped an address change that came 10 ps after WEN
+
+In the first setup bench the write of word 0 went to word 15 at ff and tt, at a setup of 0.5 ns
+that the latch timing easily met. `eprint` of the control's event nodes showed ADDR reaching
+the wrapper, then no change of ADDR_Q at all, while DIN_Q changed. WEN, ADDR and DIN had moved
+together at the pins and reached d_cosim 10 and 7 ps apart through their unequal setup paths.
+A stand-alone deck (the control wrapper alone, `ctrl_bridges=1`, pins moving together at ff)
+showed the same loss, and equal delays did not.
+
+Fix: ADDR, DIN and WEN share one bridge delay in each set, the longest of the three in the setup
+set, so pins that move together reach d_cosim as one event. This is a limit of the
+co-simulation, not of the control.
+
+## Periphery gates resized to the gate row
+
+The drawn periphery puts every gate in a row of 4.2 um, a pair of cell rows, with an N band of at
+most 0.9 um and a P band of at most 1.4 um. Two series stacks of the timing block did not fit:
+the NMOS of the wordline and sense enable NANDs (1.0 um) and the PMOS of the NOR3 that forms OPEN
+(1.8 um). A series stack cannot be split into fingers without changing the schematic.
+
+Fix: the three NANDs take 0.9 um and the NOR3 1.4 um. The NANDs drive 1.5/3.0 um inverters, and
+OPEN's rise falls in the low phase; the setup bench met all five corners with the resized gates.
+The detector PMOS of the wordline replica (0.15/0.26 um) keeps its size on a wider column pitch
+(0.52 um), because its dogbone must stand 0.23 um off the long gate (Act.c).
+
+## Drawing the gate rows
+
+Four faults of the first gate-row script, each found by signoff's DRC or LVS of the leaf:
+- The fingers of one inverter input had a pad each and only the first was wired, so LVS saw two
+  inverters. Fingers of one input are now joined in poly below the N band.
+- An output pin between a NAND's two inputs put the M1 jog to the next gate across an input pad.
+  The pin now sits on the gate's rightmost output column.
+- The pSD of each gate ended 0.2 um from its neighbour's (pSD.b 0.31 um); it is now one strip a
+  row.
+- A gate input held at a supply reached its rail with M2 that stopped 0.09 um from a stub of the
+  mirrored row beside it (M2.b). The via now sits on an M1 tab inside the row.
+
+## Core straps landed on moved tracks
+
+The first assembly of the core matched LVS, and a later rebuild of the same scripts did not: the
+core's straps shorted CLK to a gate input and the replica's NOR lost its wordline enables. The
+track router of the gate rows took nets in the order of a Python set, so each run of a leaf
+script could give its nets other tracks, while the core script had the leaves' pin heights
+typed in from one earlier run.
+
+Fix: the router takes nets in sorted order, so a leaf script draws the same layout every time,
+and the core script reads every pin height and leaf width from the leaf's own texts and rails.
+
+## Probes lost in the macro's extraction of the core
+
+The core configuration names the nets of its extraction after the schematic, because signoff
+matches it with LVS there. The macro's configuration, of kind models, extracts the core again
+without that match and keeps Magic's net names, so the benches' initial conditions and probes
+inside the core (`xmacro.xcore.xcol0_xcell0_q`, `rbl0`, `sen` and the rest) found no net, and
+ngspice stopped on the first `.ic`.
+
+Fix: the core script puts a text on every net that a bench sets or probes (the storage nodes of
+all 256 cells, the bitlines, the wordlines, the enables, the sense outputs and the nodes of the
+output registers), with the name that the benches use. LVS of the core still matches with them.
+
+## Read rows labelled schematic with the core drawn
+
+With the core's extraction in the macro, the read rows still came out "on the schematic". The
+run held two listed cells from their schematics: the fifteen leaking cells that the read bench
+kept beside the macro for the keeper's leakage figure, and the control's co-simulation wrapper.
+
+Fix: the leaking cells moved into the DC current bench that the read bench's post step runs, and
+the control wrapper, which holds only bridges and d_cosim now that its buffers are drawn in the
+core, is included by the benches' DUT file instead of being a listed cell. The read rows of the
+macro are now judged on the extracted core.
