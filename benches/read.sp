@@ -46,6 +46,7 @@ if t_access < 0
   echo "sense of column 15 never fired; access_ns below is the sense window, a lower bound"
   let t_access = t_window
 end
+let t_rwl = -1
 meas tran t_rwl trig v(clk) val=half rise=1 targ v(xmacro.xcore.rwl15) val=half rise=1
 meas tran dout_low min v(q15) from=20n to=55n
 
@@ -59,12 +60,14 @@ echo "restore_ns = $&restore_ns"
 meas tran dout0_high max v(q0) from=5n to=55n
 let access_ns = t_access*1e9
 let open_delay_ns = t_open*1e9
-let rwl_delay_ns = t_rwl*1e9
 let dout_dip_mv = (vsup - dout_low)*1000
 let dout0_bump_mv = dout0_high*1000
 echo "access_ns = $&access_ns"
 echo "open_delay_ns = $&open_delay_ns"
-echo "rwl_delay_ns = $&rwl_delay_ns"
+if t_rwl > 0
+  let rwl_delay_ns = t_rwl*1e9
+  echo "rwl_delay_ns = $&rwl_delay_ns"
+end
 if t_dout > 0
   let dout_delay_ns = t_dout*1e9
   echo "dout_delay_ns = $&dout_delay_ns"

@@ -259,3 +259,12 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - ``signoff/tac8t_core.toml``: DRC, LVS and row core_read_access at tt, ss and ff, both
        temperature ends. In ``signoff/tac8t.toml`` read_access and rbl_margin are labelled
        extracted, and the layout faults rbl_via and rwl15_strap fail through the core.
+   * - R35
+     - Once the core is listed with its layout, every macro bench simulates its flat extraction,
+       so a fault that rebuilds only the column would leave the core unchanged and pass.
+     - Serious
+     - tac8t_macro places one tac8t_core. Every fault that changes a drawing rebuilds the leaf
+       and then the core assembly, and the core has a strap fault of its own.
+     - Faults rbl_via and keeper_wide (build: column script, then core script), and fault
+       rwl15_strap (the strap from row driver 15 to RWL15 left out), which fails LVS in
+       ``signoff/tac8t_core.toml`` and read_access in ``signoff/tac8t.toml``.

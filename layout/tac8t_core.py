@@ -417,10 +417,12 @@ for j in range(BITS):
     probe(METAL2, f"sout{j}", COLUMN_WIDTH * j + 6.25, -10.6)
     for name, (info, x, y) in texts(register, ("m", "s")).items():
         probe(METAL3, f"xout{j}_{name}", COLUMN_WIDTH * j + REGISTER_SHIFT + x, REGISTER_Y + y)
+# Wordlines are named at their far end, over the last column, so that the name stays on the line
+# itself even where a strap from its driver is missing.
 for pair in range(ROWS // 2):
     for row, offsets in ((2 * pair, DRIVER_OUTPUTS), (2 * pair + 1, {k: PAIR - v for k, v in DRIVER_OUTPUTS.items()})):
         for name, y in offsets.items():
-            probe(METAL3, f"{name}{row}", -0.6, PAIR * pair + y)
+            probe(METAL3, f"{name}{row}", COLUMN_WIDTH * (BITS - 1) + 3.3, PAIR * pair + y)
 for name, y in COLUMN_LINES.items():
     probe(METAL3, name, -0.3, y)
 probe(METAL3, "rwl_en", CHANNEL[3] - 0.6, -3.96)

@@ -17,7 +17,7 @@ HOLD_NS = 0.3          # inputs change this long after each rising edge, as in t
 EDGE_PS = 100
 LONG_NS = 12.5         # the phase that is not swept, as at 40 MHz
 RANGE_NS = (0.5, 12.5)
-STEPS = 6
+STEPS = 5
 
 # Word 0 starts at 0x0000 and word 15 at 0xFFFF; every read changes DOUT, so a read that comes
 # too early or too short leaves the previous word.

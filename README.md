@@ -7,9 +7,12 @@ keeps a 6T write core and adds a two-transistor read stack on its own read wordl
 read bitline (RBL), so a read never disturbs the stored data. In idle cycles and in standby the
 read bitlines are clamped to VSS, which takes the read stacks out of the leakage.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices. The column (sixteen cells,
-precharge and idle clamp, write driver, keeper and skewed sense inverter) is drawn by a
-klayout.db script and simulated in the macro from its extraction. The control latches are
+Every block is a hand-written SPICE subcircuit on the kit's devices. The whole core is drawn by
+klayout.db scripts: the column (sixteen cells, precharge and idle clamp, write driver, keeper and
+skewed sense inverter), and the periphery (row drivers, predecoders, timing chain with its
+wordline replica, output registers and the buffers that take the control's outputs), which sits
+on rows of static gates. One assembly script places them into tac8t_core and joins them with
+straight straps, and every macro bench simulates the core's extraction. The control latches are
 SystemVerilog, co-simulated in ngspice through d_cosim and Icarus, checked by a self-checking
 Icarus testbench and routed with the kit's stock OpenROAD flow. A Python read-path model
 predicts the access from block simulations and is held within 15 % of the transistors.
@@ -17,60 +20,57 @@ predicts the access from block simulations and is held within 15 % of the transi
 ## Block diagram
 
 ```
-   ADDR[3:0] DIN[15:0] MEN WEN RST_N                       CLK
-              |                                             |
-   +----------v-----------------+  OPEN   +-----------------v--------------+
-   | tac8t_ctrl (SV, d_cosim)   |<--------| tac8t_timing                   |
-   | latches open while OPEN=1  |-------->| enables, far-end WL replica    |
-   +---+---------------+--------+ men_q,  +--+-------+--------+------------+
-       | addr_q        | din_q    read_q,    | RWL_EN | PRE_*  | WD_EN, SEN
-   +---v----------+    |          write_q    | WWL_EN | CLAMP  |
-   | predecoders  |    |                     |        |        |
-   +---+----------+    +---------------------|--------v--------v----+
-   +---v----------+  RWL[15:0]  +------------v-------------------------+
-   | 16 x         |------------>| 16 x tac8t_column                    |
-   | row_driver   |  WWL[15:0]  | 16 cells, precharge and clamp, write |
-   |              |------------>| driver, keeper, skewed inverter      |
-   +--------------+             +-------------------+------------------+
-                                                    | sout[15:0]
-                                +-------------------v------------------+
-                  SEN --------->| 16 x tac8t_out_reg                   |
-                                +-------------------+------------------+
-                                                    | DOUT[15:0]
+   ADDR[3:0] DIN[15:0] MEN WEN RST_N                        CLK
+              |                                              |
+   +----------v-----------------+               +------------|--------------------------+
+   | tac8t_ctrl (SV, d_cosim)   |     OPEN      | tac8t_core |  (drawn, extracted)      |
+   | latches open while OPEN=1  |<--------------|  +---------v--------+                 |
+   +---+------------------------+               |  | tac8t_timing     |  far-end        |
+       | men_q read_q write_q                   |  | enables, SEN,    |  wordline       |
+       | addr_q din_q                           |  | OPEN, replica    |  replica wire   |
+       +----------------------------------------|->+--+-----+------+-+                 |
+                                                |  23 x ctrl_buffer  |                 |
+                                                |  2 x predecoder    |                 |
+                                                |  16 x row_driver --|--> RWL/WWL[15:0]|
+                                                |  16 x tac8t_column (cells, precharge,|
+                                                |       clamp, write driver, sense)    |
+                                                |  16 x tac8t_out_reg --> DOUT[15:0]   |
+                                                +--------------------------------------+
 ```
 
 ## Results
 
-The macro-level figures below are simulated with the drawn column's extraction in the macro,
-and the periphery as schematic with estimated wire loads between the blocks (cells/tac8t_wires.spice).
-The cell figures (SNM, write margin) are from the schematic cell. They come from the whole sign-off
-run that `make test` ends with (`signoff run signoff/tac8t_column.toml` for the column alone,
-then `signoff run signoff/tac8t.toml`), run in a clean clone on 2026-12-25, which took 27 minutes
-on 8 cores. signoff's own table labels every macro row "schematic", because the periphery has no
-layout; that label stands in the pending list.
+The macro-level figures below are simulated with the drawn core's extraction in the macro, the
+cell figures (SNM, write margin) with the schematic cell. They come from the whole sign-off run
+that `make test` ends with (`signoff run` on signoff/tac8t_column.toml, signoff/tac8t_core.toml
+and signoff/tac8t.toml), run in a clean clone on 2026-12-25.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
-| read_access | at most 6 ns | 2.03 ns | ss 1.0 V -40 C | extracted column |
-| read_access_4ns (stretch) | at most 4 ns | 2.03 ns | ss 1.0 V -40 C | extracted column |
-| rbl_margin | at least 100 mV | 568 mV | ff 1.32 V 125 C | extracted column |
-| column_rbl_margin (column alone) | at least 100 mV | 569 mV | ff 1.32 V 125 C | extracted |
-| column_rbl_static_margin (own row) | at least 100 mV | 569 mV | ff 1.32 V 125 C, read held 2.5 us | extracted |
-| column DRC and LVS | no error, match | no error, match (144 devices) | | layout |
+| read_access | at most 6 ns | 2.63 ns | ss 1.0 V -40 C | extracted core |
+| read_access_4ns (stretch) | at most 4 ns | 2.63 ns | ss 1.0 V -40 C | extracted core |
+| core_read_access (core alone) | at most 6 ns | 2.63 ns | ss 1.0 V -40 C | extracted core |
+| rbl_margin | at least 100 mV | 570 mV | ff 1.32 V 125 C | extracted core |
+| column_rbl_margin (column alone) | at least 100 mV | 569 mV | ff 1.32 V 125 C | extracted column |
+| column_rbl_static_margin (own row) | at least 100 mV | 569 mV | ff 1.32 V 125 C, read held 2.5 us | extracted column |
+| column and core DRC and LVS | no error, match | no error, match | | layout |
 | hold_snm | at least 150 mV | 320 mV | ff 1.0 V 125 C, worst of 20 samples | schematic |
 | read_snm | at least 150 mV | 320 mV | ff 1.0 V 125 C, worst of 20 samples | schematic |
 | write_margin | at least 200 mV | 300 mV | sf 1.0 V -40 C | schematic |
-| leakage | at most 2 nA a bit | 1.49 nA | ff 1.32 V 27 C, all ones | extracted column, routed control |
-| leakage_hot (stretch) | at most 20 nA a bit | 36.9 nA, missed | ff 1.32 V 125 C | extracted column, routed control |
-| power | at most 250 uW | 54.3 uW (1.36 pJ a cycle) | tt 1.2 V | extracted column |
-| function_typical | 512 bits | 512 | tt 1.2 V 27 C | extracted column |
-| function | 512 bits at every corner | 512 | every corner | extracted column |
-| wake_read (own row) | 0 wrong bits | 0 | every corner | extracted column |
-| address_read (own row) | 0 wrong bits | 0 | every corner | extracted column |
-| wwl_off_at_precharge (own row) | at most 100 mV | 5.4 mV | ff 1.32 V 125 C | extracted column |
-| keeper_stack (own row) | at most 25 % | 21.9 % | sf 1.0 V -40 C, at the sense trip | schematic devices |
+| leakage | at most 2 nA a bit | 1.53 nA | ff 1.32 V 27 C, all ones | extracted core, routed control |
+| leakage_hot (stretch) | at most 20 nA a bit | 38.2 nA, missed | ff 1.32 V 125 C | extracted core, routed control |
+| power | at most 250 uW | 75.6 uW (1.89 pJ a cycle) | tt 1.2 V | extracted core |
+| function_typical | 512 bits | 512 | tt 1.2 V 27 C | extracted core |
+| function | 512 bits at every corner | 512 | every corner | extracted core |
+| wake_read (own row) | 0 wrong bits | 0 | every corner | extracted core |
+| address_read (own row) | 0 wrong bits | 0 | every corner | extracted core |
+| setup_read_write (own row) | 0 wrong bits | 0 | every corner, pins at their setup time | extracted core |
+| wwl_off_at_precharge (own row) | at most 100 mV | 6.3 mV | ff 1.32 V 125 C | extracted core |
+| keeper_stack (own row) | at most 25 % | 22.2 % | sf 1.0 V -40 C, at the DC sense trip | schematic devices |
 | keeper_leak (own row) | at least 10 times | 125 times | ff 1.32 V 125 C | schematic devices |
-| model_agreement | at most 15 % | 5.7 % | fs 1.0 V -40 C | model against extracted column |
+| model_agreement | at most 15 % | 4.7 % | ss 1.0 V -40 C | model against extracted core |
+| model_keeper_stack (own row) | at most 25 % | 19.7 % | ss 1.0 V -40 C | model |
+| unresolved cells (own rows, every bench) | 0 | 0 | every corner and sample | |
 | logic_bench | 0 failures | 0 of 500,059 checks | Icarus | RTL |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL |
 | flow_setup_slack | at least 0 | 1.128 ns | slow Liberty, 1.0 V derate | routed |
@@ -78,11 +78,12 @@ layout; that label stands in the pending list.
 | flow_violations | 0 | 0 | | routed |
 | logic_power (reported) | | 75.1 uW | typical Liberty, 40 MHz | routed |
 
-The four planted faults are caught in the same run: PU and PG exchanged (write_margin 140 mV at
-sf 125 C), the RBL via left out at the far pair (read_access 12.9 ns, and LVS of the column),
-the keeper four times too wide (keeper_stack 67.8 % at sf -40 C) and the control latches
-transparent while OPEN is low (logic_bench, 409,051 mismatches). doc/datasheet.md holds every
-figure with its corner and run.
+The planted faults are caught in the same run: PU and PG exchanged (write_margin), the RBL via
+left out at the far pair (read_access through the core, and LVS of the column), the strap from
+row driver 15 to RWL15 left out (read_access, and LVS of the core), the keeper four times too
+wide in the drawing and the schematic (keeper_stack, and the model's model_keeper_stack), the
+keeper widened in the schematic alone (LVS of the column), and the control latches transparent
+while OPEN is low (logic_bench). doc/datasheet.md holds every figure with its corner and run.
 
 ## Ports
 
@@ -97,10 +98,11 @@ figure with its corner and run.
 | RST_N | in | 1 | Reset, low active and synchronous to CLK. Sampled like MEN, it forces idle from the next low phase |
 | VDD, VSS | supply | | 1.0 to 1.32 V, nominal 1.2 V |
 
-Inputs are sampled at the rising edge. From the setup and hold sweep at ss and ff, ADDR and DIN
-need 0.25 ns of setup, WEN 0.5 ns, and MEN and RST_N 2 ns, which covers the restore of every RBL
-from VSS after an idle or reset cycle. Every input needs 0 ns of hold. CLK may stay high for any
-time.
+Inputs are sampled at the rising edge. ADDR, DIN and WEN need 1.0 ns of setup, and MEN and RST_N
+3.0 ns, which covers the restore of every RBL from VSS after an idle or reset cycle. Every input
+needs 0 ns of hold. The own row setup_read_write holds the setup times at every corner with the
+control's longest routed paths; doc/datasheet.md gives the figures behind them. CLK may stay
+high for any time.
 
 ## Use
 
@@ -127,29 +129,31 @@ temp=-40`. Without VDD or TEMP the corner's own supply and temperature stand. `m
 fits access, RBL margin and the bit-fail estimate over supply and temperature (about 20 minutes).
 `make logic` runs the control testbench and reset test.
 
-`make layout` draws the column into build/gds, runs `signoff run signoff/tac8t_column.toml`
-(DRC, LVS, extraction and the column bench), measures LU.b and the wide-metal spacing with
-tac8t/layout_rules.py, and reads word 15 in the macro from the extraction. Outside CI, `make
-crossings` runs each block's shortest bench where the ranges cross (doc/crossings.md), `make
-write_samples` the write margin with mismatch, `make stack_match` the read stack against the 6T
-read path, and `make setup_hold` the setup and hold sweep at ss and ff (about an hour on four
-cores).
+`make layout` draws the column, the periphery leaves and the core into build/gds, runs `signoff
+run` on the column and on the core (DRC, LVS, extraction and their benches), measures LU.b and
+the wide-metal spacing with tac8t/layout_rules.py, draws doc/core_layout.png, and reads word 15
+in the macro from the core's extraction. Outside CI, `make crossings` runs each block's shortest
+bench where the ranges cross (doc/crossings.md), `make write_samples` the write margin with
+mismatch, `make stack_match` the read stack against the 6T read path, `make setup_hold` the setup
+and hold sweep at ss, sf, fs and ff, and `make clock` the shortest CLK high and low times at ss
+1.0 V -40 C, tt and ff.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool of this machine, and `make test` ends with
-`signoff run signoff/tac8t_column.toml` (the drawn column, kind analog) and `signoff run
-signoff/tac8t.toml` (the macro, kind models). Only a verdict of SIGNOFF PASS is signed off. In
-the last run on a clean clone both configurations read SIGNOFF PASS. What is not met stands in
-`signoff/pending`, which CI prints: signoff's "schematic" label on the macro rows (a tool item)
-and the missed stretch row leakage_hot.
+`signoff run signoff/tac8t_column.toml` (the drawn column, kind analog), `signoff run
+signoff/tac8t_core.toml` (the drawn core, kind analog) and `signoff run signoff/tac8t.toml` (the
+macro, kind models). Only a verdict of SIGNOFF PASS is signed off. What is not met stands in
+`signoff/pending`, which CI prints: the missed stretch row leakage_hot, the crossing of passives
+against transistors that the capacitance-only extraction cannot show, and the 64-word variant,
+which is not built yet.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, the generated column and macro levels, wire loads |
-| layout/ | the klayout.db script of the column and its picture |
+| cells/ | one SPICE subcircuit a block, the generated column, core and macro levels, wire loads |
+| layout/ | klayout.db scripts: the column, the gate rows of the periphery, one script a periphery leaf, the core assembly, and the pictures |
 | rtl/ | control latches and the d_cosim wrapper |
 | tb/ | the control's self-checking testbench and reset test |
 | flow/ | the control's OpenROAD flow settings, constraints and the gate-level netlist writer |

@@ -77,19 +77,22 @@ Both stay well inside the read rows and the keeper window.
 ## Timing block
 
 `signoff sim benches/crossings.toml write_timing --corner
-ss_cold_low,ss_cold_high,ff_hot_low,sf_cold,fs_hot --out build/crossings/write_timing`, with the
-extracted column in the macro. The write time runs from the rising CLK edge to the written
-cell's node at VDD/2, and the wordline figure is the far end of the written WWL where the
+ss_cold_low,ss_cold_high,ff_hot_low,sf_cold,fs_hot --out build/crossings/write_timing`, rerun on
+2026-12-25 with the drawn core's extraction in the macro and the control's routed paths, latch
+and latch-to-port delays in the bridges. The write time runs from the rising CLK edge to the
+written cell's node at VDD/2, and the wordline figure is the far end of the written WWL where the
 restored WBL starts to rise.
 
 | Crossing | Write time (ns) | Far-end WWL at the WBL precharge (mV) |
 |---|---|---|
-| ss_cold_low | 1.55 | 3.1 |
-| ss_cold_high | 0.71 | 5.4 |
-| ff_hot_low | 0.89 | 4.1 |
-| sf_cold | 1.20 | 3.7 |
-| fs_hot | 1.15 | 3.2 |
+| ss_cold_low | 2.09 | 4.6 |
+| ss_cold_high | 0.93 | 5.8 |
+| ff_hot_low | 1.11 | 3.3 |
+| sf_cold | 1.55 | 4.1 |
+| fs_hot | 1.49 | 4.0 |
 
 The timing block orders the wordline off before the WBL precharge at every crossing, against
-the 100 mV bound of the own row wwl_off_at_precharge. No block stopped working or missed a row
-at any crossing, so no new row was added.
+the 100 mV bound of the own row wwl_off_at_precharge. The write times are 0.3 to 0.5 ns longer
+than with the schematic periphery, from the drawn wordline enables and wordlines. No block
+stopped working or missed a row at any crossing, so no new row was added. The read crossings
+above predate the drawn core and were not rerun.

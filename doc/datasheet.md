@@ -7,17 +7,19 @@ on its own read wordline and read bitline, so a read never disturbs the stored b
 cycles and in standby every read bitline is clamped to VSS, which takes the read stacks out of
 the leakage.
 
-The column (sixteen cells, precharge and idle clamp, write driver, keeper and skewed sense
-inverter) is drawn, and every macro-level figure below is simulated with the column's extraction
-in the macro. The periphery (control interface, timing, decoder, output registers) is schematic
-with estimated wire loads between the blocks, and the cell benches (SNM, write margin) use the
-schematic cell. The control latches are SystemVerilog, co-simulated through d_cosim in the
+The whole core is drawn: the sixteen columns (cells, precharge and idle clamp, write driver,
+keeper and skewed sense inverter) with the row drivers, predecoders, timing chain, output
+registers and the buffers that take the control's outputs. Every macro-level figure below is
+simulated with the core's extraction in the macro; the only parts that are not drawn are the
+control's co-simulation (bridges and d_cosim, which carry the routed control's delays) and the
+wire from the core's OPEN to the control's clock tree. The cell benches (SNM, write margin) use
+the schematic cell. The control latches are SystemVerilog, co-simulated through d_cosim in the
 transistor benches, and routed with the kit's stock OpenROAD flow.
 
 Each figure names the run that made it and says whether it comes from the model, the schematic
-or the extracted column. "The sign-off run" is the whole run that `make test` ends with
-(`signoff run signoff/tac8t_column.toml`, then `signoff run signoff/tac8t.toml`), on a clean
-clone on 2026-12-25.
+or an extraction. "The sign-off run" is the whole run that `make test` ends with (`signoff run`
+on signoff/tac8t_column.toml, signoff/tac8t_core.toml and signoff/tac8t.toml), on a clean clone
+on 2026-12-25.
 
 ## Ports
 
@@ -45,94 +47,107 @@ VSS, so the read stacks see no voltage in idle cycles and in standby.
 
 ## Timing
 
-Extracted column in the macro, from the read and write_timing benches of the sign-off run.
-Access runs from the CLK pin at mid-swing to the skewed sense inverter at mid-swing while reading
-a 1 from word 15, the cell farthest from the sense in the drawing, with every other cell of the
-column holding 0. DOUT delay runs from the falling CLK edge to DOUT at mid-swing into 10 fF. The
-RBL restore runs from PRE_R_N at mid-swing to RBL at 0.9 VDD, starting from VSS. The write time
-runs from the rising CLK edge to the written cell's node crossing VDD/2.
+Extracted core in the macro, from the read and write_timing benches of the sign-off run. Access
+runs from the CLK pin at mid-swing to the skewed sense inverter at mid-swing while reading a 1
+from word 15 of column 15, the cell farthest from the sense and from the row drivers, with every
+other cell of the column holding 0. DOUT delay runs from the falling CLK edge to DOUT at
+mid-swing into 10 fF. The RBL restore runs from PRE_R_N at mid-swing to RBL at 0.9 VDD, starting
+from VSS. The write time runs from the rising CLK edge to the written cell's node crossing VDD/2.
 
-| Corner | Access (ns), -40 / 125 C | CLK to RWL (ns) | DOUT delay (ns) | RBL restore (ns) | Write time (ns) |
-|---|---|---|---|---|---|
-| tt 1.2 V | 0.91 / 0.94 | 0.53 / 0.56 | 0.39 / 0.41 | 0.18 / 0.21 | 0.76 (27 C) |
-| ss 1.0 V | 2.03 / 1.84 | 1.10 / 1.03 | 0.80 / 0.74 | 0.38 / 0.37 | 1.55 (-40 C) |
-| ff 1.32 V | 0.60 / 0.66 | 0.36 / 0.40 | 0.27 / 0.29 | 0.13 / 0.14 | 0.55 (125 C) |
-| sf 1.0 V | 1.57 / 1.40 | 0.84 / 0.79 | 0.61 / 0.57 | 0.27 / 0.26 | 1.12 (125 C) |
-| fs 1.0 V | 1.49 / 1.40 | 0.86 / 0.81 | 0.63 / 0.60 | 0.31 / 0.31 | 1.21 (-40 C) |
+| Corner | Access (ns), -40 / 125 C | CLK to RWL (ns) | CLK to OPEN (ns) | DOUT delay (ns) | RBL restore (ns) | Write time (ns) |
+|---|---|---|---|---|---|---|
+| tt 1.2 V | 1.12 / 1.15 | 0.72 / 0.75 | 0.090 / 0.097 | 0.73 / 0.76 | 0.19 / 0.21 | 0.98 (27 C) |
+| ss 1.0 V | 2.63 / 2.28 | 1.57 / 1.42 | 0.166 / 0.163 | 1.62 / 1.50 | 0.39 / 0.39 | 2.09 (-40 C) |
+| ff 1.32 V | 0.72 / 0.79 | 0.47 / 0.51 | 0.067 / 0.074 | 0.48 / 0.53 | 0.13 / 0.15 | 0.68 (125 C) |
+| sf 1.0 V | 1.92 / 1.73 | 1.15 / 1.07 | 0.149 / 0.147 | 1.24 / 1.13 | 0.29 / 0.28 | 1.44 (125 C) |
+| fs 1.0 V | 1.85 / 1.73 | 1.19 / 1.12 | 0.118 / 0.118 | 1.19 / 1.12 | 0.32 / 0.32 | 1.63 (-40 C) |
 
-The worst access, 2.03 ns at ss -40 C, leaves about 4 ns to the 6 ns limit and meets the 4 ns
-stretch goal. The DOUT dip between two reads of the same 1 stays under 2 mV at every corner.
+The worst access, 2.63 ns at ss -40 C, leaves 3.4 ns to the 6 ns limit and meets the 4 ns
+stretch goal. It is 0.6 ns slower than with the schematic periphery and estimated wires
+(2.03 ns): most of it is CLK to RWL, where the drawn timing chain, buses and wordline straps
+carry their real capacitance. The core alone, driven as the control drives it, reads in the same
+time (core bench of `signoff run signoff/tac8t_core.toml`, row core_read_access: 1.12 / 1.15 ns at
+tt, 2.63 / 2.28 ns at ss, 0.72 / 0.79 ns at ff, -40 / 125 C).
 
 CLK may stay high for any time. The keeper holds the RBL of a stored 0 at VDD against fifteen
 leaking cells, so a read held open for 2.5 us at ff 1.32 V 125 C still leaves 569 mV above the
 sense trip (extracted column, `signoff run signoff/tac8t_column.toml`, row
-column_rbl_static_margin). The low phase must be long enough for the precharge and the latch
-opening, which the macro bench shows at 40 MHz.
+column_rbl_static_margin). The shortest CLK phases are given below.
 
 ### Setup and hold
 
 Inputs must be stable from the setup time before the rising CLK edge to the hold time after it.
-The figures come from `make setup_hold` (tac8t/setup_hold.py through `signoff sim
-benches/setup_hold.toml setup_hold --corner ss,ff`, 2026-12-25, extracted column in the macro
-with the flow's paths in the bridges). Each case is one access at the first edge from set cell
-and register states, with one pin moving at the offset and all other pins steady, and passes
-when DOUT and the written words are right just before the next edge. The offset was bisected
-from -1 to 3 ns for setup (0.25 ns resolution) and from -0.5 to 0.5 ns for hold (62 ps), and the
-smallest passing offset is given beside the largest failing one.
-
-| Case | ss 1.0 V -40 C, pass / fail | ff 1.32 V 125 C, pass / fail |
-|---|---|---|
-| ADDR setup, read word 0 after word 15 | 0.25 / 0 ns | 0.25 / 0 ns |
-| ADDR setup, read word 15 after word 0 | 0.25 / 0 ns | 0.25 / 0 ns |
-| ADDR hold, read of word 0 | 0 / -0.06 ns | 0 / -0.06 ns |
-| ADDR hold, read of word 15 | 0 / -0.06 ns | -0.06 / -0.13 ns |
-| ADDR hold, write of word 0 (word 15 must keep its data) | 0 / -0.06 ns | 0 / -0.06 ns |
-| DIN setup, ones into word 0 | 0.25 / 0 ns | 0.25 / 0 ns |
-| DIN setup, zeros into word 15 | 0.25 / 0 ns | 0.25 / 0 ns |
-| DIN hold, ones | 0 / -0.06 ns | 0 / -0.06 ns |
-| DIN hold, zeros | 0 / -0.06 ns | 0 / -0.06 ns |
-| WEN setup, read to write | 0.25 / 0 ns | 0.25 / 0 ns |
-| WEN setup, write to read (nothing written, DOUT right) | 0.5 / 0.25 ns | 0.25 / 0 ns |
-| WEN hold, write | -0.25 / -0.31 ns | -0.13 / -0.19 ns |
-| WEN hold, read | 0 / -0.06 ns | 0 / -0.06 ns |
-| MEN setup, read of 0x0000 from idle (RBL restore) | 2.0 / 1.75 ns | 0.75 / 0.5 ns |
-| MEN hold, read of 0x0000 | -0.5 ns, no failure in the range | -0.44 / -0.5 ns |
-
-No case failed at the easy end of its range. The stated times follow, each the worst case
-rounded up:
 
 | Pin | Setup | Hold |
 |---|---|---|
-| ADDR, DIN | 0.25 ns | 0 ns |
-| WEN | 0.5 ns | 0 ns |
-| MEN, RST_N | 2 ns | 0 ns |
+| ADDR, DIN, WEN | 1.0 ns | 0 ns |
+| MEN, RST_N | 3.0 ns | 0 ns |
 
-A hold failure at a negative offset is the new value arriving before the latch closes, so the
-hold time of 0 ns leaves the 0.3 ns at which the macro bench changes its inputs with 0.3 ns to
-spare. MEN's setup at ss, between 1.75 and 2.0 ns, takes the whole of the 2 ns that the
-interface allows, because the flow's hold padding made MEN's path 1.2 ns at 1.0 V (see the
-input paths below). RST_N was not swept; its longest path (0.92 ns at the slow corner) is shorter
-than MEN's, and the wake reads after reset in the macro bench hold at 2 ns at every corner.
+The setup times are held by the own row setup_read_write at every corner: a read of 0x0000 right
+after an idle cycle, behind a read of 0xFFFF, then two writes and two reads, with every pin moving
+at its stated setup time before the edge and the control's setup bridges in place (each pin's
+longest routed path, the earliest branch of OPEN's clock tree, and the routed delay from each
+latch to its port). It reads 0 wrong bits at all five corners on the drawn core (setup bench of
+the sign-off run). With 0.5 ns for ADDR, DIN and WEN and 2.5 ns for MEN the same bench gave 16 to
+32 wrong bits at ss, sf and fs on the schematic periphery: at 1.0 V the latched address and data
+then reach the decoder and the write drivers after the wordline enables, and the RBL restore
+after idle starts 0.4 ns later than the control's port had been thought to allow.
+
+The hold time of 0 ns is from the earlier sweep (`make setup_hold` at ss and ff, schematic
+periphery), whose hold cases carried the shortest routed paths; a hold failure is the new value
+reaching a latch before it closes, which the periphery does not bear on. The sweep's setup
+cases had carried the hold bridges and are withdrawn. `make setup_hold` now runs every setup
+case on the setup bridges and every hold case on the hold bridges at ss, sf, fs and ff; it was
+not run to its end on the drawn core in this revision, so the setup times above stand on the
+setup row alone.
+
+### Shortest clock
+
+`make clock` (tac8t/clock_sweep.py through `signoff sim benches/clock.toml clock --corner
+ss,tt,ff`, 2026-12-25, extracted core in the macro) bisects the CLK high time with the low time
+at 12.5 ns, and the low time with the high time at 12.5 ns, over 0.5 to 12.5 ns in 0.375 ns
+steps. Each try reads word 15 and word 0, writes both with the inverse data and reads them
+again, with the inputs changing 0.3 ns after each rising edge, and passes when DOUT is right
+before every rising edge that follows a read. The high time is the sense window that still reads
+and writes right, the low time the precharge, the replica and the latch opening. CLK to DOUT is
+taken at the shortest high time, from the rising edge to DOUT at mid-swing.
+
+| Corner | Shortest high | Shortest low | Both together | Highest clock | CLK to DOUT at the shortest high |
+|---|---|---|---|---|---|
+| ss 1.0 V -40 C | 2.0 ns | 5.0 ns | fails; 2.375 + 5.375 ns passes | 129 MHz | 3.77 ns |
+| tt 1.2 V 27 C | 0.875 ns | 2.75 ns | passes | 276 MHz | 1.68 ns |
+| ff 1.32 V 125 C | 0.875 ns | 2.0 ns | passes | 348 MHz | 1.39 ns |
+
+A high time below the access still reads right, because SEN, which closes the output master,
+falls some hundred picoseconds after CLK, and the sense output only has to reach the master
+before then. At ss the two shortest phases do not work together, so its highest clock is given
+from a try with both phases 0.375 ns longer (`tac8t.clock_sweep.run` at 2.375 and 5.375 ns on the
+same run folder). The macro is signed off at 40 MHz; these figures are margins and not rows.
 
 ### Input paths of the control
 
 The control latches close when OPEN falls, which reaches them through the routed clock tree.
 Every input pin must therefore reach its latch no sooner than the tree delay plus 50 ps, and the
 flow's hold repair pads the pin paths to that. The co-simulation's bridges carry the flow's
-figures: OPEN the latest tree delay, ADDR, DIN and WEN the shortest pin path (the hold race), and
-MEN and RST_N the longest (the restore after idle). Figures from the flow bench of the sign-off
+figures in three sets. The macro benches give OPEN the latest tree delay, ADDR, DIN and WEN the
+shortest pin path (the hold race), and MEN and RST_N the longest (the restore after idle). The
+setup cases give every pin its longest path and OPEN the earliest branch, the hold cases every
+pin its shortest path. Every set carries the routed delay from each latch's Q to its port
+(through a gate and a buffer for MEN_Q, READ_Q and WRITE_Q). The latch itself takes the delay of
+sg13g2_dlhq_1, the flow's latch: 143, 210 and 403 ps at the fast, typical and slow corners (the
+slow one scaled from 1.08 V to 1.0 V). Figures from the flow bench of the sign-off
 run, routed netlist with the flow's parasitics; the slow corner is the 1.08 V Liberty with the
 1.0 V derate below.
 
-| Liberty corner, used for | OPEN latency L | Tree delay | ADDR, DIN, WEN shortest / longest | MEN, RST_N shortest / longest | Hold slack |
+| Liberty corner, used for | OPEN latency L | Tree delay, earliest / latest | ADDR, DIN, WEN shortest / longest | MEN, RST_N shortest / longest | Latch to port, MEN_Q READ_Q WRITE_Q / ADDR_Q / DIN_Q |
 |---|---|---|---|---|---|
-| slow, ss sf fs at 1.0 V | 0.104 ns | 0.403 ns | 0.569 / 0.840 ns | 0.681 / 1.197 ns | 0.423 ns |
-| typical, tt | 0.064 ns | 0.219 ns | 0.354 / 0.427 ns | 0.421 / 0.604 ns | 0.408 ns |
-| fast, ff | 0.052 ns | 0.155 ns | 0.241 / 0.289 ns | 0.286 / 0.408 ns | 0.362 ns |
+| slow, ss sf fs at 1.0 V | 0.104 ns | 0.392 / 0.403 ns | 0.569 / 0.840 ns | 0.681 / 1.197 ns | 0.403 / 0.165 / 0.182 ns |
+| typical, tt | 0.064 ns | 0.213 / 0.218 ns | 0.354 / 0.427 ns | 0.421 / 0.604 ns | 0.196 / 0.081 / 0.089 ns |
+| fast, ff | 0.052 ns | 0.151 / 0.155 ns | 0.241 / 0.289 ns | 0.286 / 0.408 ns | 0.112 / 0.054 / 0.059 ns |
 
 With these paths the macro bench writes and reads 512 of 512 bits and reads no wrong bit after
 reset, after idle or in the walking-address pass, at all five corners (rows function, wake_read
-and address_read, extracted column, sign-off run).
+and address_read, extracted core, sign-off run).
 
 ## Control logic
 
@@ -162,17 +177,18 @@ corner as 0.4226 ns, and the hand figure 0.3 + d_pin - L - T - t_hold from its o
 ## Margins
 
 SNM and write margin are from the cell on the schematic, the RBL margins from the extracted
-column, all from the sign-off run unless the text says otherwise.
+core in the macro and the extracted column alone, all from the sign-off run unless the text says
+otherwise.
 
 | Figure | Worst | Where | Limit |
 |---|---|---|---|
 | Hold SNM, noise-source insertion in 10 mV steps, 20 mismatch samples | 320 mV | ff 1.0 V 125 C, sample 6 | at least 150 mV |
 | SNM with RWL high, 20 mismatch samples | 320 mV | ff 1.0 V 125 C, sample 6 | at least 150 mV |
 | Write margin | 300 mV | sf 1.0 V -40 C | at least 200 mV |
-| RBL margin above the sense trip, fifteen leaking cells, in the macro | 568 mV | ff 1.32 V 125 C | at least 100 mV |
+| RBL margin above the sense trip, fifteen leaking cells, in the macro | 570 mV | ff 1.32 V 125 C | at least 100 mV |
 | The same, column alone at the end of the sense window | 569 mV | ff 1.32 V 125 C | at least 100 mV |
 | The same, column alone after a read held open for 2.5 us | 569 mV | ff 1.32 V 125 C | at least 100 mV (own row) |
-| Keeper current against stack current at the sense trip | 21.9 % | sf 1.0 V -40 C | at most 25 % (own row) |
+| Keeper current against stack current at the sense trip | 22.2 % | sf 1.0 V -40 C | at most 25 % (own row) |
 | Keeper current at the trip against fifteen cells' leakage | 125 times | ff 1.32 V 125 C | at least 10 times (own row) |
 
 The SNM with RWL high equals the hold SNM at every point, because the read stack only loads Q
@@ -180,12 +196,13 @@ with a gate. The largest square in the butterfly agrees with the noise-source fi
 10 mV step. With WWL high and both WBLs at VDD the SNM falls to 90 mV at ff 1.0 V 125 C (schematic,
 worst of a three-sample run of the snm bench, `signoff sim signoff/tac8t.toml snm --samples 3`),
 which is why the write bitline precharge must wait for the far-end wordline replica. The far end
-of the written wordline is at most 5.4 mV when the restored WBL starts to rise (ff, row
-wwl_off_at_precharge).
+of the written wordline is at most 6.3 mV when the restored WBL starts to rise (ff, row
+wwl_off_at_precharge, extracted core).
 
-Keeper and stack currents are swept with the sense trip and taken where it crosses the measured
-trip point (0.50 to 0.60 VDD), with the keeper fully on, from separate schematic cells and a
-keeper in the read bench.
+Keeper and stack currents, and the sense trip itself, come from a DC sweep of RBL on the
+schematic sense, keeper and cells (benches/model/currents.sp, the model's own current bench, run
+by the read bench's post step on the run's corner), with the keeper fully on. The trip lies at
+0.49 to 0.56 VDD.
 
 The write margin was also run with 20 fixed-seed mismatch samples at the skewed corners
 (`make write_samples`, schematic). It is not a row of its own.
@@ -219,29 +236,28 @@ real bit-fail rate is set by defects and by tails that the normal model does not
 
 ## Power and leakage
 
-Extracted column in the macro and the routed control on the kit's standard-cell SPICE in the
+Extracted core in the macro, and the routed control on the kit's standard-cell SPICE in the
 leakage bench. The leakage is the worse of all ones and all zeros, with MEN low and CLK held low,
 averaged over the last 2 us of a 6 us hold. The power is the supply power with reads and writes
-alternating at 40 MHz. The rows' figures come from the sign-off run; the others from `signoff sim
-signoff/tac8t.toml leakage --corner C --at vdd=V --at temp=T` at each corner's own supply and
-temperature, and `signoff sim signoff/tac8t.toml power --corner ss,sf,fs --at vdd=1.0` and
-`--corner ff --at vdd=1.32`, run on 2026-12-25.
+alternating at 40 MHz. Figures from the sign-off run.
 
 | Corner | Supply | Temperature | Standby leakage a bit | Power at 40 MHz |
 |---|---|---|---|---|
-| tt | 1.2 V | 27 C | 0.17 nA | 54.3 uW, 1.36 pJ a cycle (row power, at most 250 uW) |
-| ss | 1.0 V | -40 C | 0.005 nA | 37.1 uW, 0.93 pJ |
-| ff | 1.32 V | 27 C | 1.49 nA (row leakage, at most 2 nA) | |
-| ff | 1.32 V | 125 C | 36.9 nA (row leakage_hot, stretch 20 nA, missed) | 77.1 uW, 1.93 pJ |
-| sf | 1.0 V | 125 C | 9.94 nA | 39.1 uW, 0.98 pJ |
-| fs | 1.0 V | -40 C | 0.023 nA | 37.2 uW, 0.93 pJ |
+| tt | 1.2 V | 27 C | | 75.6 uW, 1.89 pJ a cycle (row power, at most 250 uW) |
+| ff | 1.32 V | 27 C | 1.53 nA (row leakage, at most 2 nA) | |
+| ff | 1.32 V | 125 C | 38.2 nA (row leakage_hot, stretch 20 nA, missed) | |
+
+The power rose from 54.3 uW with the schematic periphery to 75.6 uW on the drawn core: the
+periphery's drawn wires and diffusions, the replica wire, and the 23 control buffers, which now
+sit in the core and are simulated as transistors in every macro bench. The other corners of the
+leakage and power were not rerun on the drawn core.
 
 The leakage bench holds the routed control (cells/tac8t_ctrl_gates.spice, generated from the
-flow's netlist by flow/gates_to_spice.py) in place of the co-simulated one. It draws 181 nA at
-ff 1.32 V 27 C, 0.71 nA a bit, against 0.1 nA a bit in the plan: the 46 hold pads, the 46 port
-buffers and the 22 latches. That is why the stretch row at 125 C is missed. The power bench still
-co-simulates the control, which draws nothing there; the logic power is the flow's figure in the
-control section.
+flow's netlist by flow/gates_to_spice.py) in place of the co-simulated one. It draws about 181 nA
+at ff 1.32 V 27 C, 0.71 nA a bit, against 0.1 nA a bit in the plan: the 46 hold pads, the 46
+port buffers and the 22 latches. That is why the stretch row at 125 C is missed. The power bench
+co-simulates the control, which draws nothing there; the logic power is the flow's figure in
+the control section.
 
 ## Read-path model
 
@@ -250,32 +266,34 @@ The model (model/read_path.py) reads
 t_access = t_timing + t_row + C_RBL (VDD - V_trip) / (I_stack - I_keeper) + t_sense
 
 Every parameter comes from a block deck under benches/model/ at the same corner, never from the
-read run that it is compared with: the timing chain from CLK to RWL_EN into its row-driver load,
-one row driver into sixteen RA gates and the drawn wordline to the RWL level at which the stack
-carries half its current, the stack and keeper currents at the trip point, the RBL capacitance
-of the extracted column from the charge of a ramp, and the skewed inverter from the trip to its
-output mid-swing. Model bench of the sign-off run (`model`, rows model_agreement), at each
-corner's own supply and temperature.
+read run that it is compared with. The timing chain (CLK to RWL_EN) and the row driver into its
+wordline (RWL_EN to the far end of RWL15, at the level where the stack carries half its current)
+come from one run of the drawn core alone (benches/model/core_path.sp on the core's extraction);
+the stack and keeper currents at the trip point from the DC current bench; the RBL capacitance
+of the extracted column from the charge of a ramp; and the skewed inverter from the trip to its
+output mid-swing. Model bench of the sign-off run (`model`, rows model_agreement and
+model_keeper_stack), at each corner's own supply and temperature.
 
 | Corner | t_timing | t_row | C_RBL | V_trip | I_stack | I_keeper | t_sense | Model | Transistors | Error |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | 0.356 ns | 0.197 ns | 21.2 fF | 647 mV | 58.4 uA | 7.13 uA | 0.097 ns | 0.879 ns | 0.913 ns | 3.7 % |
-| ss 1.0 V -40 C | 0.706 ns | 0.419 ns | 20.0 fF | 528 mV | 22.3 uA | 4.40 uA | 0.307 ns | 1.959 ns | 2.028 ns | 3.4 % |
-| ff 1.32 V 125 C | 0.265 ns | 0.136 ns | 21.2 fF | 745 mV | 79.4 uA | 7.53 uA | 0.061 ns | 0.631 ns | 0.657 ns | 3.9 % |
-| sf 1.0 V 125 C | 0.518 ns | 0.277 ns | 21.1 fF | 593 mV | 27.0 uA | 3.65 uA | 0.163 ns | 1.327 ns | 1.405 ns | 5.6 % |
-| fs 1.0 V -40 C | 0.550 ns | 0.335 ns | 20.4 fF | 489 mV | 35.0 uA | 4.96 uA | 0.172 ns | 1.405 ns | 1.490 ns | 5.7 % |
+| tt 1.2 V 27 C | 0.540 ns | 0.226 ns | 21.2 fF | 647 mV | 58.4 uA | 7.13 uA | 0.097 ns | 1.092 ns | 1.125 ns | 2.9 % |
+| ss 1.0 V -40 C | 1.144 ns | 0.527 ns | 20.0 fF | 528 mV | 22.3 uA | 4.40 uA | 0.307 ns | 2.506 ns | 2.630 ns | 4.7 % |
+| ff 1.32 V 125 C | 0.380 ns | 0.148 ns | 21.2 fF | 745 mV | 79.4 uA | 7.53 uA | 0.061 ns | 0.758 ns | 0.792 ns | 4.2 % |
+| sf 1.0 V 125 C | 0.796 ns | 0.329 ns | 21.1 fF | 593 mV | 27.0 uA | 3.65 uA | 0.163 ns | 1.656 ns | 1.728 ns | 4.2 % |
+| fs 1.0 V -40 C | 0.866 ns | 0.401 ns | 20.4 fF | 489 mV | 35.0 uA | 4.96 uA | 0.172 ns | 1.787 ns | 1.848 ns | 3.3 % |
 
-The model is 3 to 6 % fast at every corner (limit 15 %). `make model` also fits access and RBL
-margin over supply and temperature at tt from seven model runs, with the model within 2.5 to
-6.5 % of the transistor read at each point:
+The model is 3 to 5 % fast at every corner (limit 15 %). Its own keeper-to-stack ratio at the
+trip is at most 19.7 % (ss -40 C, row model_keeper_stack, at most 25 %). `make model` also fits
+access and RBL margin over supply and temperature at tt; that fit and its plot are from the
+schematic periphery and were not rerun on the drawn core:
 
-![Read access at tt against supply, model fit and transistor read](model_access.png)
+![Read access at tt against supply, model fit and transistor read, schematic periphery](model_access.png)
 
-The planted keeper fault (four times too wide) moves the model's keeper current at sf 1.0 V
--40 C from 5.83 to 18.24 uA and its access from 1.517 to 2.461 ns (model bench on a patched copy).
-The transistor read does not move, because the macro simulates the drawn column, whose keeper the
-patch does not touch. The keeper window row catches it at 67.8 % (sign-off run, fault
-keeper_wide).
+The planted keeper fault (four times too wide) now widens the keeper in the column's drawing and
+in the schematic together, so the macro, the read bench's keeper window and the model all see
+it. The sign-off run's faults keeper_wide and keeper_wide_model fail keeper_stack and
+model_keeper_stack; a width change in the schematic alone fails LVS of the column (fault
+keeper_schematic_only).
 
 ## Bit cell
 
@@ -330,32 +348,82 @@ the PU pair and the read stack) sit side by side. The q node's diffusion between
 longer than the schematic assumed (0.46 um2 against 0.16 um2 of junction), which the
 extraction carries.
 
+## Drawn core
+
+![Drawn core: address and level buffers and predecoders at the left, the two columns of row drivers with their buses, the timing chain below them, the sixteen columns, the output registers and the data buffers](core_layout.png)
+
+tac8t_core holds the sixteen columns with the whole periphery: 23 control buffers, two
+predecoders, sixteen row drivers, the timing chain with its wordline replica, and sixteen output
+registers. The control's latches stay outside it, co-simulated in the benches and laid out by the
+flow. layout/tac8t_core.py places the drawn leaves and joins them with straight straps: M3 for
+rows, M2 and M4 for columns, no router. Its schematic, cells/tac8t_core.spice, is typed out by
+cells/gen_levels.py and holds exactly what is drawn.
+
+The periphery leaves are drawn by one short script each on a shared gate row (layout/rows.py):
+static gates on a 0.48 um column grid in rows of 4.2 um, a pair of cell rows, with VSS and VDD
+rails over their ties at the row edges. Each gate is its N and P devices under shared vertical
+poly, and the nets of a row run on M3 tracks over it, reached from the pads by M2. Leaves of
+more than one row join their rows' tracks with M4. Pin heights and widths of the leaves are read
+back from their own texts by the assembly.
+
+Each row driver is as tall as a pair of cell rows, so the drivers stand in two columns left of
+the array: the near driver of a pair drives the row whose wordlines match its orientation, the
+far one the other row, whose wordlines pass over the near driver. Each column of drivers has its
+own vertical bus of predecode lines and wordline enables, joined below the drivers. The timing
+chain sits below the drivers; its enables reach the lines across the columns through M4 in a
+channel beside the array. The output registers are pitched to the columns under them, with SEN
+on one strap along the row, and the write data comes up from the buffers below through each
+register on M4. The wordline replica's wire runs the width of the array below the registers.
+
+| Figure | Value |
+|---|---|
+| Core | 180.4 x 70.5 um (12,727 um2) |
+| Area a bit | 49.7 um2 (the sixteen columns alone 18.4 um2) |
+| DRC (kit deck) | no error |
+| LVS | match, every leaf and the core |
+| Leaves (signoff's area figure) | row driver 70.1 um2, predecoder 116.5 um2, timing chain 679.5 um2, output register 90.5 um2, control buffer 37.7 um2 |
+
+DRC, LVS and areas from `signoff run signoff/tac8t_core.toml` in the sign-off run. Beside the
+kit's own SRAM macros (from their LEF) and a latch array of the kit's standard cells:
+
+| Macro | Bits | Area a bit |
+|---|---|---|
+| tac8t_core (this macro, drawn) | 256 | 49.7 um2 |
+| RM_IHPSG13_1P_256x16 | 4,096 | 6.9 um2 |
+| RM_IHPSG13_2P_64x22 | 1,408 | 28 um2 |
+| 256 sg13g2_dlhq_1, estimate from the Liberty area, before any read multiplexer | 256 | 30.8 um2 |
+
+The core is large for 256 bits. The periphery and its straps take 63 % of it, because every gate row carries
+its own tracks and the row drivers, at a pair of cell rows each, need two columns with two
+buses. The bit cell (13.9 um2) also spends width on five diffusion strips side by side.
+
 ## Plots
 
-![Read of a 1 at ss 1.0 V -40 C, extracted column](read.png)
+![Read of a 1 at ss 1.0 V -40 C, extracted core](read.png)
 
 ![Hold butterfly at tt 1.0 V 27 C, schematic](butterfly_tt.png)
 
-doc/plots.py draws both from the run folders of `signoff sim signoff/tac8t.toml read --corner ss
---at temp=-40` (extracted column in the macro) and `signoff sim signoff/tac8t.toml snm --corner tt
---samples 0 --at vdd=1.0 --at temp=27` (schematic cell).
+doc/plots.py draws both: the read from the run folder of the read bench at ss -40 C in the
+sign-off run (extracted core in the macro), and the butterfly from `signoff sim
+signoff/tac8t.toml snm --corner tt --samples 0 --at vdd=1.0 --at temp=27` (schematic cell, an
+earlier run that the core does not bear on).
 
 ## Crossings
 
 Each block's shortest bench also ran where the ranges cross (slow and cold at both supplies,
 fast and hot at 1.0 V, the skewed corners at their other temperature, and the extracted column
 with the wiring corner set against the devices). No block stopped working or missed a row.
-doc/crossings.md holds every figure with its command. Those runs predate the routed control's
-paths in the bridges.
+doc/crossings.md holds every figure with its command. The cell and column runs hold; the read and
+timing-block runs predate the drawn core and the routed control's paths in the bridges.
 
 ## Open items
 
 Everything that is not met stands in signoff/pending, which CI prints.
 
-- signoff's own table labels every macro row "schematic", because the periphery has no layout.
-  The column in those runs is its extraction, which the layout fault rbl_via shows by failing
-  read_access. This stands as a tool item.
-- The stretch row leakage_hot is missed (36.9 nA a bit against 20 nA) since the routed control
+- The stretch row leakage_hot is missed (38.2 nA a bit against 20 nA) since the routed control
   leaks in the bench. It gates nothing.
-- The periphery is not drawn, so its wiring stays estimated, and the control's layout is the
-  flow's and is not joined to the macro.
+- The crossing of passives against transistors shows nothing while the extraction is
+  capacitance at nominal wiring; it stays listed until the extraction follows the wiring corner.
+- The 64-word variant and its drawn column are not built yet.
+- The setup and hold sweep was not run to its end on the drawn core (see Setup and hold).
+- The control's layout is the flow's and is not joined to the core's drawing.

@@ -326,3 +326,25 @@ Fix: the leaking cells moved into the DC current bench that the read bench's pos
 the control wrapper, which holds only bridges and d_cosim now that its buffers are drawn in the
 core, is included by the benches' DUT file instead of being a listed cell. The read rows of the
 macro are now judged on the extracted core.
+
+## The strap fault crashed the read bench instead of failing it
+
+The first sign-off run with the core's strap fault (RWL15 cut off from its driver) gave no figure
+at all: the name rwl15 sat on the missing strap, so the probe found no net, and with the name
+moved onto the wordline the measure of CLK to RWL found no crossing and voided the run. A crash
+is no catch.
+
+Fix: every wordline is named at its far end over the last column, and the read bench treats the
+CLK-to-RWL measure like the access and DOUT measures, printing it only when it is found. On a
+copy with the fault the bench now prints the sense window as the access (12.86 ns at tt -40 C),
+which fails read_access.
+
+## OPEN latency of the flow's constraints predates the drawn timing chain
+
+The control's flow takes OPEN's source latency L from the read bench (0.104, 0.064 and 0.052 ns
+for the slow, typical and fast Liberty corners). The drawn timing chain is slower: CLK to OPEN is
+0.166, 0.097 and 0.074 ns on the core's extraction. A flow run with the new figures repaired hold
+with 22 more pads, which would move every pin path in the bridges, so it was not taken into this
+revision. By hand, the longer L takes 62, 33 and 22 ps off the flow's hold slack, which leaves at
+least 0.34 ns (fast) and 0.36 ns (slow) against 0. The macro benches do not depend on the
+figure, because they simulate the drawn chain with the flow's own paths in the bridges.
