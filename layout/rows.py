@@ -125,9 +125,6 @@ class Row:
     def square(self, layer, x, y, side):
         self.shape(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
-    def x(self, column):
-        return column * PITCH
-
     def add(self, gate: Gate):
         placed = Placed(gate, self.cursor)
         self.placed.append(placed)

@@ -165,8 +165,8 @@ for pair in range(ROWS // 2):
             hline(METAL3, local(y, base, mirror), x0 + DRIVER_WIDTH - 0.15, 0.13)
 
 # PREDECODERS
-# Left of the far bus, lower one for ADDR[1:0], upper one mirrored for ADDR[3:2]... placed so
-# that each output lands on its bus line with a straight strap.
+# Left of the far bus, the one for ADDR[3:2] below and the one for ADDR[1:0] mirrored above it, so
+# that each output reaches its bus line with a straight strap.
 PREDECODER_X = FAR_BUS[-1] - 0.72 - PREDECODER_WIDTH
 PREDECODER_PINS = pins(predecoder)
 PREDECODER_OUTPUTS = {name: PREDECODER_PINS[name] for name in ("p0", "p1", "p2", "p3")}
@@ -247,7 +247,8 @@ m3_to_m4(CHANNEL[1], REPLICA_Y)
 hline(METAL3, REPLICA_Y, CHANNEL[1], COLUMN_WIDTH * BITS)
 
 # WRITE DATA BUFFERS
-# Two rows under the registers, even bits above, each buffer as wide as a column and a bit.
+# Two rows under the registers, even bits in the upper one, each buffer a little wider than a
+# column.
 DATA_ROW_Y = REPLICA_Y - 0.6 - PAIR
 DATA_ROWS = {0: (DATA_ROW_Y, False), 1: (DATA_ROW_Y - PAIR, True)}
 BUFFER_PINS = pins(buffer)
