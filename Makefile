@@ -11,7 +11,7 @@ SIM_CORNER = $(patsubst mos_%,%,$(CORNER))
 AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SIM = signoff sim signoff/tac8t.toml
 
-.PHONY: all ctrl gds extracted generate snm write read macro leakage power column write_samples layout rules crossings logic model stack_match setup_hold clock pytest signoff test clean
+.PHONY: all ctrl gds extracted generate snm write read macro leakage power column column64 flat64 write_samples layout rules crossings logic model stack_match setup_hold clock pytest signoff test clean
 
 all: ctrl
 
@@ -24,13 +24,16 @@ build/rtl/tac8t_ctrl: rtl/tac8t_ctrl.sv rtl/tac8t_ctrl_cosim.sv
 
 # DRAWN COLUMN AND PERIPHERY
 LEAVES = tac8t_row_driver tac8t_predecoder tac8t_ctrl_buffer tac8t_out_reg tac8t_timing
-gds: build/gds/tac8t_core.gds
+gds: build/gds/tac8t_core.gds build/gds/tac8t_column64.gds
 
 build/gds/tac8t_column.gds: layout/tac8t_column.py
 	$(PYTHON) layout/tac8t_column.py
 
 build/gds/%.gds: layout/%.py layout/rows.py
 	cd layout && $(PYTHON) $*.py
+
+build/gds/tac8t_column64.gds: layout/tac8t_column64.py layout/rows.py build/gds/tac8t_column.gds
+	cd layout && $(PYTHON) tac8t_column64.py
 
 build/gds/tac8t_core.gds: layout/tac8t_core.py build/gds/tac8t_column.gds $(LEAVES:%=build/gds/%.gds)
 	cd layout && $(PYTHON) tac8t_core.py
@@ -44,6 +47,8 @@ build/extracted/tac8t_column.spice: build/gds/tac8t_column.gds cells/tac8t_colum
 generate:
 	$(PYTHON) cells/gen_levels.py
 	$(PYTHON) benches/gen_includes.py
+	$(PYTHON) benches/gen_column64.py
+	$(PYTHON) benches/study/gen_flat64.py
 	$(PYTHON) benches/gen_macro.py
 
 # BENCHES AT ONE CORNER
@@ -55,6 +60,15 @@ read macro leakage power: ctrl gds
 
 column: ctrl gds
 	signoff sim signoff/tac8t_column.toml column --corner $(SIM_CORNER) $(AT) --out build/make/column
+
+column64: gds
+	signoff sim signoff/tac8t_column64.toml column64 --corner $(SIM_CORNER) $(AT) --out build/make/column64
+
+# One flat 64-cell read bitline against the hierarchy, a scratch study recorded in the design notes:
+# the keeper ratio at every corner of the study, the hold at ff and the access at ss
+flat64:
+	signoff sim benches/study/flat64.toml flat64_dc --corner ff,ss,sf_cold --out build/flat64_dc
+	signoff sim benches/study/flat64.toml flat64 --corner ff,ss --out build/flat64
 
 # Mismatch on the write margin at the skewed corners, recorded in the datasheet
 write_samples:
@@ -108,6 +122,7 @@ pytest: ctrl
 signoff: ctrl gds
 	signoff run signoff/tac8t_column.toml
 	signoff run signoff/tac8t_core.toml
+	signoff run signoff/tac8t_column64.toml
 	signoff run signoff/tac8t.toml
 
 test: pytest signoff

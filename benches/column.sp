@@ -116,40 +116,89 @@ write sense_trip.raw vin out
 
 * UNRESOLVED CELLS
 * Written out cell by cell, so that signoff renames each probe for the
-* extracted column.
+* extracted column. The comparison stands in an if: in a let, ngspice
+* reads '<' as a redirection, and the count never grew.
 let unresolved = 0
 let split = v(xcol.xcell0.q) - v(xcol.xcell0.qb)
-let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let last = abs(split[length(split) - 1])
+if last < 0.8 * vsup
+  let unresolved = unresolved + 1
+end
 let split = v(xcol.xcell1.q) - v(xcol.xcell1.qb)
-let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let last = abs(split[length(split) - 1])
+if last < 0.8 * vsup
+  let unresolved = unresolved + 1
+end
 let split = v(xcol.xcell2.q) - v(xcol.xcell2.qb)
-let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let last = abs(split[length(split) - 1])
+if last < 0.8 * vsup
+  let unresolved = unresolved + 1
+end
 let split = v(xcol.xcell3.q) - v(xcol.xcell3.qb)
-let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let last = abs(split[length(split) - 1])
+if last < 0.8 * vsup
+  let unresolved = unresolved + 1
+end
 let split = v(xcol.xcell4.q) - v(xcol.xcell4.qb)
-let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let last = abs(split[length(split) - 1])
+if last < 0.8 * vsup
+  let unresolved = unresolved + 1
+end
 let split = v(xcol.xcell5.q) - v(xcol.xcell5.qb)
-let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let last = abs(split[length(split) - 1])
+if last < 0.8 * vsup
+  let unresolved = unresolved + 1
+end
 let split = v(xcol.xcell6.q) - v(xcol.xcell6.qb)
-let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let last = abs(split[length(split) - 1])
+if last < 0.8 * vsup
+  let unresolved = unresolved + 1
+end
 let split = v(xcol.xcell7.q) - v(xcol.xcell7.qb)
-let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let last = abs(split[length(split) - 1])
+if last < 0.8 * vsup
+  let unresolved = unresolved + 1
+end
 let split = v(xcol.xcell8.q) - v(xcol.xcell8.qb)
-let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let last = abs(split[length(split) - 1])
+if last < 0.8 * vsup
+  let unresolved = unresolved + 1
+end
 let split = v(xcol.xcell9.q) - v(xcol.xcell9.qb)
-let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let last = abs(split[length(split) - 1])
+if last < 0.8 * vsup
+  let unresolved = unresolved + 1
+end
 let split = v(xcol.xcell10.q) - v(xcol.xcell10.qb)
-let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let last = abs(split[length(split) - 1])
+if last < 0.8 * vsup
+  let unresolved = unresolved + 1
+end
 let split = v(xcol.xcell11.q) - v(xcol.xcell11.qb)
-let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let last = abs(split[length(split) - 1])
+if last < 0.8 * vsup
+  let unresolved = unresolved + 1
+end
 let split = v(xcol.xcell12.q) - v(xcol.xcell12.qb)
-let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let last = abs(split[length(split) - 1])
+if last < 0.8 * vsup
+  let unresolved = unresolved + 1
+end
 let split = v(xcol.xcell13.q) - v(xcol.xcell13.qb)
-let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let last = abs(split[length(split) - 1])
+if last < 0.8 * vsup
+  let unresolved = unresolved + 1
+end
 let split = v(xcol.xcell14.q) - v(xcol.xcell14.qb)
-let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let last = abs(split[length(split) - 1])
+if last < 0.8 * vsup
+  let unresolved = unresolved + 1
+end
 let split = v(xcol.xcell15.q) - v(xcol.xcell15.qb)
-let unresolved = unresolved + (abs(split[length(split) - 1]) < 0.8 * vsup)
+let last = abs(split[length(split) - 1])
+if last < 0.8 * vsup
+  let unresolved = unresolved + 1
+end
 echo "unresolved_cells = $&unresolved"
 .endc
 .end

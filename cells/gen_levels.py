@@ -1,4 +1,5 @@
-"""Types out the regular levels tac8t_column.spice, tac8t_core.spice and tac8t_macro.spice."""
+"""Types out the regular levels tac8t_column.spice, tac8t_core.spice, tac8t_macro.spice and
+tac8t_column64.spice."""
 
 from pathlib import Path
 
@@ -57,6 +58,34 @@ def core():
     return "\n".join(lines)
 
 
+BLOCKS = 4
+
+
+def column64():
+    """Four 16-cell columns on one write bitline pair, each with a local pull-down onto the global
+    read bitline, and the global sense."""
+    rows = BLOCKS * ROWS
+    rwl = " ".join(f"rwl{k}" for k in range(rows))
+    wwl = " ".join(f"wwl{k}" for k in range(rows))
+    ren = " ".join(f"ren{b}" for b in range(BLOCKS))
+    # The supplies lead the port list: past about 128 ports, ngspice's parameter pass reads a port
+    # named like a parameter (vdd) as that parameter, which leaves the column's supply floating.
+    lines = [NOTE,
+             f".subckt tac8t_column64 vdd vss wbl wblb grbl {rwl} {wwl} pre_w_n pre_r_n rbl_clamp {ren} wd_en din gsout",
+             "", "* LOCAL BLOCKS",
+             "* Block 0 sits next to the global sense. The write drivers of all four blocks share one",
+             "* continuous write bitline pair and are enabled together."]
+    for b in range(BLOCKS):
+        block_rwl = " ".join(f"rwl{ROWS * b + k}" for k in range(ROWS))
+        block_wwl = " ".join(f"wwl{ROWS * b + k}" for k in range(ROWS))
+        lines.append(f"xblk{b} wbl wblb rbl{b} {block_rwl} {block_wwl} pre_w_n pre_r_n rbl_clamp wd_en din sout{b} vdd vss tac8t_column")
+        lines.append(f"xpd{b} grbl sout{b} ren{b} vss tac8t_local_pd")
+    lines += ["", "* GLOBAL SENSE",
+              "xglobal grbl gsout pre_r_n rbl_clamp vdd vss tac8t_global_sense",
+              ".ends tac8t_column64", ""]
+    return "\n".join(lines)
+
+
 def macro():
     addr = " ".join(f"a{i}" for i in reversed(range(4)))
     din = " ".join(f"d{i}" for i in reversed(range(BITS)))
@@ -78,3 +107,4 @@ if __name__ == "__main__":
     (HERE / "tac8t_column.spice").write_text(column())
     (HERE / "tac8t_core.spice").write_text(core())
     (HERE / "tac8t_macro.spice").write_text(macro())
+    (HERE / "tac8t_column64.spice").write_text(column64())

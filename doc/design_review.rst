@@ -268,3 +268,28 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - Faults rbl_via and keeper_wide (build: column script, then core script), and fault
        rwl15_strap (the strap from row driver 15 to RWL15 left out), which fails LVS in
        ``signoff/tac8t_core.toml`` and read_access in ``signoff/tac8t.toml``.
+   * - R33
+     - After idle every local bitline is clamped, every local sense output high and every local
+       pull-down on, so the global bitline restores only after the local chain (about 0.8 ns
+       at ss) and a stored 0 could read 1.
+     - Serious
+     - Each local pull-down has a series footer gated by its block's read enable (off in idle,
+       precharge and writes), drawn in tac8t_local_pd; the global precharge is 2 x 1.0 um.
+     - Built in the drawn 64-row column (``signoff/tac8t_column64.toml``, whose bench holds the
+       other blocks' footers off and reads a 1 through the footer in 0.485 ns at ff). The rows
+       wake_read and the setup row of tac8t_64 are not built yet (tac8t_64 in
+       ``signoff/pending``).
+   * - R37
+     - Reading a stored 0 leaves the pull-downs off and leaking; the plan expected the global
+       bitline to fall past the trip without its keeper once a read is held open, which no
+       window row would see.
+     - Moderate
+     - The 64-row column bench holds a read open for 50 us and prints the local and the global
+       margin after 2.5 us and at the end, each an own row; a copy without the global keeper is
+       a planted case.
+     - Rows column64_local_static_margin, column64_global_static_margin,
+       column64_local_hold_margin and column64_global_hold_margin. The case did not hold on the
+       drawn column: without its keeper the global bitline still stood 454.7 mV above the trip
+       after 50 us at ff 1.32 V 125 C, because the footers stack the pull-downs' leakage and the
+       off precharge leaks more. The planted case global_keeper_missing stays in as a listed
+       miss in ``signoff/pending``.

@@ -43,7 +43,8 @@ predicts the access from block simulations and is held within 15 % of the transi
 The macro-level figures below are simulated with the drawn core's extraction in the macro, the
 cell figures (SNM, write margin) with the schematic cell. They come from the whole sign-off run
 that `make test` ends with (`signoff run` on signoff/tac8t_column.toml, signoff/tac8t_core.toml
-and signoff/tac8t.toml), run in a clean clone on 2026-12-25.
+and signoff/tac8t.toml), run in a clean clone on 2026-12-25; the 64-row column's from `signoff run
+signoff/tac8t_column64.toml` in the working tree the same day.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
@@ -77,6 +78,18 @@ and signoff/tac8t.toml), run in a clean clone on 2026-12-25.
 | flow_hold_slack | at least 0 | 0.362 ns | fast Liberty | routed |
 | flow_violations | 0 | 0 | | routed |
 | logic_power (reported) | | 75.1 uW | typical Liberty, 40 MHz | routed |
+
+The 64-word variant tac8t_64 is being built: its drawn 64-row column (four drawn 16-cell columns,
+each with a footed local pull-down onto a global read bitline, and the global sense) has its own
+configuration, signoff/tac8t_column64.toml:
+
+| Row | Limit | Figure | Where | Netlist |
+|---|---|---|---|---|
+| column64_rbl_margin | at least 100 mV | 571 mV | ff 1.32 V 125 C, worse of local and global | extracted 64-row column |
+| column64_global_hold_margin (own row) | at least 100 mV | 573 mV | ff 1.32 V 125 C, read held 50 us | extracted 64-row column |
+| column64 DRC and LVS | no error, match | no error, match | | layout |
+
+Its decoder, timing, control and macro benches are not built yet.
 
 The planted faults are caught in the same run: PU and PG exchanged (write_margin), the RBL via
 left out at the far pair (read_access through the core, and LVS of the column), the strap from
@@ -142,11 +155,13 @@ and hold sweep at ss, sf, fs and ff, and `make clock` the shortest CLK high and 
 
 The project needs `signoff`, the sign-off tool of this machine, and `make test` ends with
 `signoff run signoff/tac8t_column.toml` (the drawn column, kind analog), `signoff run
-signoff/tac8t_core.toml` (the drawn core, kind analog) and `signoff run signoff/tac8t.toml` (the
-macro, kind models). Only a verdict of SIGNOFF PASS is signed off. What is not met stands in
-`signoff/pending`, which CI prints: the missed stretch row leakage_hot, the crossing of passives
-against transistors that the capacitance-only extraction cannot show, and the 64-word variant,
-which is not built yet.
+signoff/tac8t_core.toml` (the drawn core, kind analog), `signoff run
+signoff/tac8t_column64.toml` (the drawn 64-row column of tac8t_64, kind analog) and `signoff run
+signoff/tac8t.toml` (the macro, kind models). Only a verdict of SIGNOFF PASS is signed off. What
+is not met stands in `signoff/pending`, which CI prints: the missed stretch row leakage_hot, the
+crossing of passives against transistors that the capacitance-only extraction cannot show, the
+planted case of the 64-row column that no row catches (its global keeper left out), and the rest
+of the 64-word variant, which is not built yet.
 
 ## Layout of the repository
 

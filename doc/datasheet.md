@@ -397,6 +397,62 @@ The core is large for 256 bits. The periphery and its straps take 63 % of it, be
 its own tracks and the row drivers, at a pair of cell rows each, need two columns with two
 buses. The bit cell (13.9 um2) also spends width on five diffusion strips side by side.
 
+## Drawn 64-row column of tac8t_64
+
+The 64-word variant tac8t_64 reads through a hierarchical read bitline. Its column is drawn by
+layout/tac8t_column64.py, which places the drawing of the 16-cell column (from its GDS, not a
+copy) four times, each over a gate row holding the block's local pull-down, and puts the global
+sense in two gate rows at the foot. The supplies and the write bitlines run on the columns' own
+Metal2 tracks through every row; the shared controls, the data input and the global read
+bitline (GRBL) run on Metal4, which the columns leave free.
+
+| Block | Contents and sizes |
+|---|---|
+| local block | the 16-cell column unchanged: precharge, idle clamp, keeper, skewed inverter, write driver |
+| local pull-down | 0.9 um NMOS gated by the local sense output over a 0.9 um footer gated by the block's read enable (design review R33) |
+| global sense | precharge 2 x 1.0 um PMOS, idle clamp 0.3 um, the local skewed inverter's sizes (1.0/0.15 um) and keeper (0.15/0.7 um) |
+| write path | the four blocks' write drivers and WBL precharges on one continuous WBL pair, enabled together |
+
+The write path keeps all four drivers enabled together because each block's drawing brings its
+own driver and precharge: the drive grows with the load, every cell stays within a quarter of
+the column of a driver, and the write path needs no block select, so the write margin of each
+cell is the 16-word column's. The cost is four drivers' switching on every write.
+
+| Figure | Value |
+|---|---|
+| Column | 6.9 x 207.3 um over the wells (1430.6 um2), 6.6 um pitch |
+| DRC (kit deck) | no error |
+| LVS | match, 594 devices and 143 ports |
+| Wiring capacitance, whole column | 471.7 fF |
+| GRBL wiring | 59.3 fF (Metal4 over the 64 rows' wordlines) |
+| local RBL wiring | 11.2 fF, as in the 16-cell column |
+| WBL, WBLB wiring | 45.3 fF, 41.7 fF |
+
+| Row (ff 1.32 V 125 C, extracted column) | Figure | Limit |
+|---|---|---|
+| column64_rbl_margin (locked), worse of local and global in the 40 MHz window | 570.9 mV | at least 100 mV |
+| column64_local_static_margin, read held 2.5 us | 571.5 mV | at least 100 mV |
+| column64_global_static_margin, read held 2.5 us | 574.2 mV | at least 100 mV |
+| column64_local_hold_margin, read held 50 us | 571.5 mV | at least 100 mV |
+| column64_global_hold_margin, read held 50 us | 573.4 mV | at least 100 mV |
+| unresolved_column64 | 0 | 0 |
+
+All from `signoff run signoff/tac8t_column64.toml` (SIGNOFF OPEN: its one open item is the
+planted case below). The same bench reads a 1 from row 62 after the held read; from the
+wordline's mid-swing to the local and the global sense output's it takes 0.231 and 0.485 ns at
+ff 1.32 V 125 C, and 0.862 and 1.736 ns at ss 1.0 V -40 C (`make column64`, extracted column).
+The global stage thus takes about 0.87 ns at ss against the 0.6 ns of the plan.
+
+Planted cases: a local pull-down gated from its local bitline instead of the sense output
+(tests/faults/pd_from_rbl.patch) makes column64_rbl_margin read -745.3 mV, and is caught. The
+global keeper left out (tests/faults/global_keeper_missing.patch) is not caught: the global
+bitline of a stored 0 still stands 454.7 mV above the trip after a read held 50 us at ff 1.32 V
+125 C, and 533.2 mV at sf 1.32 V 125 C, since the off global precharge leaks more than the
+footed pull-downs. It stands in signoff/pending as a listed miss.
+
+The periphery of tac8t_64 (decoder for six address bits, timing, control) and its macro
+benches are not built yet; tac8t_64 stands in signoff/pending.
+
 ## Plots
 
 ![Read of a 1 at ss 1.0 V -40 C, extracted core](read.png)
@@ -424,6 +480,7 @@ Everything that is not met stands in signoff/pending, which CI prints.
   leaks in the bench. It gates nothing.
 - The crossing of passives against transistors shows nothing while the extraction is
   capacitance at nominal wiring; it stays listed until the extraction follows the wiring corner.
-- The 64-word variant and its drawn column are not built yet.
+- The 64-word variant tac8t_64 is not built yet beyond its drawn 64-row column, whose planted
+  case global_keeper_missing is not caught (see Drawn 64-row column of tac8t_64).
 - The setup and hold sweep was not run to its end on the drawn core (see Setup and hold).
 - The control's layout is the flow's and is not joined to the core's drawing.

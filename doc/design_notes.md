@@ -348,3 +348,58 @@ with 22 more pads, which would move every pin path in the bridges, so it was not
 revision. By hand, the longer L takes 62, 33 and 22 ps off the flow's hold slack, which leaves at
 least 0.34 ns (fast) and 0.36 ns (slow) against 0. The macro benches do not depend on the
 figure, because they simulate the drawn chain with the flow's own paths in the bridges.
+
+## The 64-row column's supply floated in simulation
+
+The first run of the drawn 64-row column passed DRC and LVS and held the stored 0 in the 40 MHz
+window, but after the read held 2.5 us both bitlines had fallen to VSS, and so had every node at
+VDD inside the column, WBL and the cells' q included. A DC operating point of the bench put all
+of them near 0 V while the supply source stood at 1.32 V. The extraction was right: the same
+netlist alone, with only a supply, held them at VDD. Cutting the bench down element by element
+left one line, the `.param signoff_spare0=0 ...` that signoff appends to every deck; with any
+second .param line, ngspice's listing of the expanded column showed each device's VDD terminal as
+the parameter `{vdd}`, a node of its own. The column's subcircuit had 145 ports, VDD the 144th:
+past some count ngspice's parameter pass reads a port that is named like a parameter as that
+parameter.
+
+Fix: the supplies lead the port list of tac8t_column64 (cells/gen_levels.py) and its bench's
+instance. The same run then held both bitlines at 571 mV above the trip after 2.5 us
+(`make column64 CORNER=mos_ff`, extracted column). The 16-word cells have at most 43 ports.
+
+## The column bench never counted an unresolved cell
+
+The column bench counted unresolved cells with `let unresolved = unresolved + (abs(...) < 0.8 *
+vsup)`. In a let, ngspice reads `<` as a redirection of the input: each of the sixteen lines
+failed with "0.8: No such file or directory" in the run log and the count stayed 0, so the row
+unresolved_column could not fail. The macro benches test the same thing in an `if`, which works.
+
+Fix: the column bench, and the 64-row column bench generated after it, test each cell in an `if`.
+
+## The global stage is slower than its budget
+
+The architecture gives the global stage about 0.6 ns at ss 1.0 V -40 C. On the extracted 64-row
+column (`make column64 CORNER=mos_ss`) a read of a 1 takes 0.862 ns from the wordline's
+mid-swing to the local sense output's and 1.736 ns to the global sense output's: 0.87 ns for the
+pull-down, the global bitline and the global inverter. Most of it is the local sense output
+rising far enough to turn the pull-down on, since its NMOS pull-down pair is sized for leakage
+(0.9 um each) and the local inverter's PMOS is the 16-word column's. Against 6 ns the read
+access still has room (about 2.0 + 0.2 + 0.9 ns); the pull-down and the global inverter can be
+widened if the macro's access at ss asks for it.
+
+## The global keeper does not hold the global bitline
+
+Design review R37 expected a 64-row column without its global keeper to read a stored 0 as a 1
+once a read is held open, and asked for a planted copy without it to fail the global
+static-margin row. On the extracted column it did not: after a read held 2.5 us the global
+bitline stood 476 mV above the trip (about 100 mV of droop), and after 50 us still 454.7 mV at ff
+1.32 V 125 C, 533.2 mV at sf 1.32 V 125 C and 399.0 mV at sf 1.0 V 125 C (`signoff sim` of the
+column64 bench on a copy with tests/faults/global_keeper_missing.patch, with an sf corner added
+to the copy's configuration). The footers of the unselected blocks stack their pull-downs'
+leakage, and the 2 um global precharge, off, leaks more from VDD than the footed pull-downs take,
+so the global bitline settles high on its own. The held read was lengthened from 2.5 us to 50 us
+(a step of up to 10 ns keeps the run at about two minutes), which did not change that.
+
+The keeper stays, as the global sense's own hold of its input; no bench here measures what
+coupling or noise it rides out, and the design is not made weaker so that the case is caught. The case stays in as a listed miss in
+signoff/pending, and a second planted case in the global path, the local pull-down gated from
+the local bitline instead of the sense output, is caught by column64_rbl_margin (-745.3 mV).
