@@ -92,9 +92,10 @@ def transient() -> list[str]:
             f"meas tran static{k} find v(rbl_h{k}) at=2529.8n",
             f"let m = (window{k} - trip) * 1000", f'echo "keeper{k}_window_margin_mv = $&m"',
             f"let m = (static{k} - trip) * 1000", f'echo "keeper{k}_static_margin_mv = $&m"',
-            # a read of a 1 that never passes the trip in the window prints no access
+            # a read of a 1 that never passes the trip in the window prints no access: its own
+            # vector stays undefined rather than taking the last keeper's figure
             f"meas tran access{k} trig v(rwl) val=half rise=1 targ v(sout_a{k}) val=half rise=1",
-            f"let a = access{k} * 1e9", f'echo "keeper{k}_access_ns = $&a"',
+            f"let a{k} = access{k} * 1e9", f'echo "keeper{k}_access_ns = $&a{k}"',
         ]
     return lines + [".endc", ".end", ""]
 

@@ -403,3 +403,27 @@ The keeper stays, as the global sense's own hold of its input; no bench here mea
 coupling or noise it rides out, and the design is not made weaker so that the case is caught. The case stays in as a listed miss in
 signoff/pending, and a second planted case in the global path, the local pull-down gated from
 the local bitline instead of the sense output, is caught by column64_rbl_margin (-745.3 mV).
+
+## A flat 64-cell read bitline: why the hierarchy
+
+Before the hierarchy was drawn, one flat read bitline of sixty-four schematic cells was tried,
+with the 16-cell column's precharge and skewed inverter and four times its extracted RBL wire
+(44 fF), for four keepers: today's 0.15/0.7 um, and two, four and eight times as wide
+(benches/study, `make flat64`; schematic cells).
+
+| Keeper width | Static margin, ff 1.32 V 125 C, 63 cells holding 1, read held 2.5 us | Keeper to stack at the trip, sf 1.0 V -40 C | Access, ss 1.0 V -40 C, RWL to sense output |
+|---|---|---|---|
+| 0.15 um | 561.3 mV | 22.2 % | 2.32 ns |
+| 0.30 um | 567.7 mV | 38.3 % | 2.78 ns |
+| 0.60 um | 571.0 mV | 69.4 % | 4.31 ns |
+| 1.20 um | 572.8 mV | 128.5 % | no read of the 1 in the window |
+
+The figures did not fall as the plan expected. Today's keeper already holds a stored 0 against
+sixty-three leaking cells at ff 1.32 V 125 C: the stacks leak tens of nA in all, the keeper
+gives microamps, so no wider keeper is needed and the keeper window at sf -40 C stays at 22.2 %.
+What the flat bitline costs is access: four times the bitline capacitance on one cell's stack
+takes 2.32 ns from RWL to the sense output at ss, against 0.82 ns for the 16-cell column in the
+same deck. The drawn hierarchy reads a 1 from the far block's far row in 0.862 ns to the local
+sense and 1.736 ns to the global sense at ss (extracted 64-row column), so it is faster than the
+flat bitline by about 0.6 ns, keeps each local bitline's leakage and keeper window those of the
+16-word column, and keeps the 64-row read within the 16-word macro's read path plus one stage.
