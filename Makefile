@@ -11,7 +11,7 @@ SIM_CORNER = $(patsubst mos_%,%,$(CORNER))
 AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SIM = signoff sim signoff/tac8t.toml
 
-.PHONY: all ctrl gds extracted generate snm write read macro leakage power column column64 flat64 write_samples layout rules crossings logic model stack_match setup_hold clock pytest signoff test clean
+.PHONY: all ctrl ctrl64 logic64 gds extracted generate snm write read macro leakage power column column64 flat64 write_samples layout rules crossings logic model stack_match setup_hold clock pytest signoff test clean
 
 all: ctrl
 
@@ -21,6 +21,13 @@ ctrl: build/rtl/tac8t_ctrl
 build/rtl/tac8t_ctrl: rtl/tac8t_ctrl.sv rtl/tac8t_ctrl_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/tac8t_ctrl_cosim.sv rtl/tac8t_ctrl.sv
+
+# The control of tac8t_64, with six address bits
+ctrl64: build/rtl/tac8t_ctrl64
+
+build/rtl/tac8t_ctrl64: rtl/tac8t_ctrl.sv rtl/tac8t_ctrl_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Ptac8t_ctrl_cosim.ADDR_BITS=6 -o $@ rtl/tac8t_ctrl_cosim.sv rtl/tac8t_ctrl.sv
 
 # DRAWN COLUMN AND PERIPHERY
 LEAVES = tac8t_row_driver tac8t_predecoder tac8t_ctrl_buffer tac8t_out_reg tac8t_timing
@@ -97,6 +104,11 @@ crossings: ctrl gds
 # CONTROL TESTBENCH AND RESET TEST IN ICARUS
 logic:
 	signoff sim signoff/tac8t.toml logic --out build/logic
+
+# The same testbench and reset test on the six-bit control of tac8t_64
+logic64:
+	mkdir -p build/logic64
+	SIGNOFF_DIR=build/logic64 $(PYTHON) -m tac8t.logic_bench --addr-bits 6
 
 # READ-PATH MODEL AT ONE CORNER, THEN ITS FIT OVER SUPPLY, TEMPERATURE AND SNM SPREAD
 model: ctrl gds

@@ -45,13 +45,15 @@ def tool(name: str) -> str:
     return path
 
 
-def run_bench(name: str, source: Path, figure: str, folder: Path) -> int:
+def run_bench(name: str, source: Path, figure: str, folder: Path, addr_bits: int) -> int:
     compiled = folder / name
     compile_log = folder / f"{name}.compile.log"
     run_log = folder / f"{name}.log"
 
+    # The bench's top module is named after its file
+    width = f"-P{source.stem}.ADDR_BITS={addr_bits}"
     with open(compile_log, "w") as log:
-        status = subprocess.run([tool("iverilog"), "-g2012", "-o", str(compiled), str(source), str(RTL)],
+        status = subprocess.run([tool("iverilog"), "-g2012", width, "-o", str(compiled), str(source), str(RTL)],
                                 stdout=log, stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise BenchError(f"{name}: iverilog exited with {status}, see {compile_log}")
@@ -72,15 +74,25 @@ def run_bench(name: str, source: Path, figure: str, folder: Path) -> int:
         raise BenchError(f"{name}: {error}, see {run_log}") from None
 
 
-def main() -> int:
+def address_bits(argv: list[str]) -> int:
+    """4 for the 16-word macro, or the width given as --addr-bits N (6 for tac8t_64)."""
+    if len(argv) == 1:
+        return 4
+    if len(argv) == 3 and argv[1] == "--addr-bits" and argv[2] in ("4", "6"):
+        return int(argv[2])
+    raise BenchError(f"usage: python3 -m tac8t.logic_bench [--addr-bits 4|6], not {' '.join(argv[1:])}")
+
+
+def main(argv: list[str]) -> int:
     try:
+        addr_bits = address_bits(argv)
         if "SIGNOFF_DIR" in os.environ:
             folder = Path(os.environ["SIGNOFF_DIR"])
         else:
             folder = FALLBACK_DIR
             print(f"logic_bench: SIGNOFF_DIR is not set, logs go to {folder}", file=sys.stderr)
         folder.mkdir(parents=True, exist_ok=True)
-        results = {figure: run_bench(name, source, figure, folder)
+        results = {figure: run_bench(name, source, figure, folder, addr_bits)
                    for name, (source, figure) in BENCHES.items()}
     except (BenchError, OSError) as error:
         print(f"logic_bench: {error}", file=sys.stderr)
@@ -92,4 +104,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -1,12 +1,15 @@
 `timescale 1ns/1ps
 
-module tac8t_ctrl_reset_tb;
+module tac8t_ctrl_reset_tb #(
+    parameter int ADDR_BITS = 4
+);
 
-  localparam int WIDTH = 23;  // men_q, read_q, write_q, addr_q, din_q
+  localparam int WIDTH = 19 + ADDR_BITS;  // men_q, read_q, write_q, addr_q, din_q
+  localparam int MEN = WIDTH - 1;
 
   logic        open, rst_n;
   logic        men_known, wen_known;
-  logic [3:0]  addr_known;
+  logic [ADDR_BITS-1:0] addr_known;
   logic [15:0] din_known;
   logic [WIDTH-1:0] known_pins_q;     // every other pin driven
   logic [WIDTH-1:0] unknown_pins_q;   // WEN, ADDR and DIN still X, MEN high
@@ -15,45 +18,45 @@ module tac8t_ctrl_reset_tb;
   int checks = 0;
   int unknown_outputs = 0;
 
-  tac8t_ctrl known_pins (
+  tac8t_ctrl #(.ADDR_BITS(ADDR_BITS)) known_pins (
       .open   (open),
       .rst_n  (rst_n),
       .men    (men_known),
       .wen    (wen_known),
       .addr   (addr_known),
       .din    (din_known),
-      .men_q  (known_pins_q[22]),
-      .read_q (known_pins_q[21]),
-      .write_q(known_pins_q[20]),
-      .addr_q (known_pins_q[19:16]),
+      .men_q  (known_pins_q[MEN]),
+      .read_q (known_pins_q[MEN - 1]),
+      .write_q(known_pins_q[MEN - 2]),
+      .addr_q (known_pins_q[MEN - 3:16]),
       .din_q  (known_pins_q[15:0])
   );
 
-  tac8t_ctrl unknown_pins (
+  tac8t_ctrl #(.ADDR_BITS(ADDR_BITS)) unknown_pins (
       .open   (open),
       .rst_n  (rst_n),
       .men    (1'b1),
       .wen    (1'bx),
-      .addr   (4'bx),
+      .addr   ({ADDR_BITS{1'bx}}),
       .din    (16'bx),
-      .men_q  (unknown_pins_q[22]),
-      .read_q (unknown_pins_q[21]),
-      .write_q(unknown_pins_q[20]),
-      .addr_q (unknown_pins_q[19:16]),
+      .men_q  (unknown_pins_q[MEN]),
+      .read_q (unknown_pins_q[MEN - 1]),
+      .write_q(unknown_pins_q[MEN - 2]),
+      .addr_q (unknown_pins_q[MEN - 3:16]),
       .din_q  (unknown_pins_q[15:0])
   );
 
-  tac8t_ctrl unknown_men (
+  tac8t_ctrl #(.ADDR_BITS(ADDR_BITS)) unknown_men (
       .open   (open),
       .rst_n  (rst_n),
       .men    (1'bx),
       .wen    (1'bx),
-      .addr   (4'bx),
+      .addr   ({ADDR_BITS{1'bx}}),
       .din    (16'bx),
-      .men_q  (unknown_men_q[22]),
-      .read_q (unknown_men_q[21]),
-      .write_q(unknown_men_q[20]),
-      .addr_q (unknown_men_q[19:16]),
+      .men_q  (unknown_men_q[MEN]),
+      .read_q (unknown_men_q[MEN - 1]),
+      .write_q(unknown_men_q[MEN - 2]),
+      .addr_q (unknown_men_q[MEN - 3:16]),
       .din_q  (unknown_men_q[15:0])
   );
 
@@ -61,7 +64,7 @@ module tac8t_ctrl_reset_tb;
   task automatic count_known_pins(input string when);
     for (int bit_index = 0; bit_index < WIDTH; bit_index++) begin
       checks++;
-      if ($isunknown(known_pins_q[bit_index]) || (bit_index >= 20 && known_pins_q[bit_index] !== 1'b0)) begin
+      if ($isunknown(known_pins_q[bit_index]) || (bit_index >= MEN - 2 && known_pins_q[bit_index] !== 1'b0)) begin
         unknown_outputs++;
         $display("UNKNOWN %s: known pins, output bit %0d is %b", when, bit_index, known_pins_q[bit_index]);
       end
@@ -81,8 +84,8 @@ module tac8t_ctrl_reset_tb;
 
   task automatic count_all(input string when);
     count_known_pins(when);
-    count_idle(when, "WEN, ADDR and DIN X", unknown_pins_q[22:20]);
-    count_idle(when, "MEN, WEN, ADDR and DIN X", unknown_men_q[22:20]);
+    count_idle(when, "WEN, ADDR and DIN X", unknown_pins_q[MEN:MEN - 2]);
+    count_idle(when, "MEN, WEN, ADDR and DIN X", unknown_men_q[MEN:MEN - 2]);
   endtask
 
   initial begin

@@ -1,6 +1,8 @@
 `timescale 1ns/1ps
 
-module tac8t_ctrl_tb;
+module tac8t_ctrl_tb #(
+    parameter int ADDR_BITS = 4
+);
 
   localparam int CYCLES = 20000;
   localparam int OPEN_NS = 10;    // high phase of OPEN, CLK low
@@ -8,10 +10,10 @@ module tac8t_ctrl_tb;
   localparam int SHOWN = 10;      // mismatches printed in full
 
   logic        open, rst_n, men, wen;
-  logic [3:0]  addr;
+  logic [ADDR_BITS-1:0] addr;
   logic [15:0] din;
   logic        men_q, read_q, write_q;
-  logic [3:0]  addr_q;
+  logic [ADDR_BITS-1:0] addr_q;
   logic [15:0] din_q;
 
   int checks = 0;
@@ -23,10 +25,10 @@ module tac8t_ctrl_tb;
 
   // REFERENCE MODEL
   logic        model_men, model_wen;
-  logic [3:0]  model_addr;
+  logic [ADDR_BITS-1:0] model_addr;
   logic [15:0] model_din;
 
-  tac8t_ctrl dut (
+  tac8t_ctrl #(.ADDR_BITS(ADDR_BITS)) dut (
       .open   (open),
       .rst_n  (rst_n),
       .men    (men),
@@ -41,7 +43,7 @@ module tac8t_ctrl_tb;
   );
 
   task automatic expect_outputs(input string what, input logic exp_men, input logic exp_wen,
-                                input logic [3:0] exp_addr, input logic [15:0] exp_din);
+                                input logic [ADDR_BITS-1:0] exp_addr, input logic [15:0] exp_din);
     logic exp_read, exp_write;
     exp_read  = exp_men & ~exp_wen;
     exp_write = exp_men & exp_wen;
@@ -62,7 +64,7 @@ module tac8t_ctrl_tb;
   endtask
 
   task automatic drive(input logic new_rst_n, input logic new_men, input logic new_wen,
-                       input logic [3:0] new_addr, input logic [15:0] new_din);
+                       input logic [ADDR_BITS-1:0] new_addr, input logic [15:0] new_din);
     rst_n = new_rst_n;
     men   = new_men;
     wen   = new_wen;
@@ -145,9 +147,9 @@ module tac8t_ctrl_tb;
     open = 1'b1;
     for (int index = 0; index < 16; index++) begin
       pattern = 16'h1 << index;
-      drive(1'b1, index[0], index[1], index[3:0], pattern ^ {16{index[2]}});
+      drive(1'b1, index[0], index[1], index[ADDR_BITS-1:0], pattern ^ {16{index[2]}});
       settle();
-      expect_outputs("follow while open", index[0], index[1], index[3:0], pattern ^ {16{index[2]}});
+      expect_outputs("follow while open", index[0], index[1], index[ADDR_BITS-1:0], pattern ^ {16{index[2]}});
       #0.5;
     end
 
@@ -158,7 +160,7 @@ module tac8t_ctrl_tb;
     settle();
     expect_outputs("hold, OPEN fell", 1'b1, 1'b0, 4'h5, 16'hA5C3);
     for (int index = 0; index < 16; index++) begin
-      drive(1'b1, index[0], ~index[1], ~index[3:0], ~16'hA5C3 ^ (16'h1 << index));
+      drive(1'b1, index[0], ~index[1], ~index[ADDR_BITS-1:0], ~16'hA5C3 ^ (16'h1 << index));
       settle();
       expect_outputs("hold while closed", 1'b1, 1'b0, 4'h5, 16'hA5C3);
       #0.5;
@@ -207,16 +209,16 @@ module tac8t_ctrl_tb;
     // READ AND WRITE LEVELS
     for (int combination = 0; combination < 8; combination++) begin
       open = 1'b1;
-      drive(combination[2], combination[0], combination[1], combination[3:0], {4{combination[3:0]}});
+      drive(combination[2], combination[0], combination[1], combination[ADDR_BITS-1:0], {4{combination[3:0]}});
       settle();
       expect_outputs("levels, OPEN high", combination[0] & combination[2], combination[1],
-                     combination[3:0], {4{combination[3:0]}});
+                     combination[ADDR_BITS-1:0], {4{combination[3:0]}});
       open = 1'b0;
       settle();
-      drive(~combination[2], ~combination[0], ~combination[1], 4'hF, 16'hFFFF);
+      drive(~combination[2], ~combination[0], ~combination[1], {ADDR_BITS{1'b1}}, 16'hFFFF);
       settle();
       expect_outputs("levels, OPEN low", combination[0] & combination[2], combination[1],
-                     combination[3:0], {4{combination[3:0]}});
+                     combination[ADDR_BITS-1:0], {4{combination[3:0]}});
       #0.5;
     end
 
