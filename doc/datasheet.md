@@ -450,8 +450,20 @@ bitline of a stored 0 still stands 454.7 mV above the trip after a read held 50 
 125 C, and 533.2 mV at sf 1.32 V 125 C, since the off global precharge leaks more than the
 footed pull-downs. It stands in signoff/pending as a listed miss.
 
-The periphery of tac8t_64 (decoder for six address bits, timing, control) and its macro
-benches are not built yet; tac8t_64 stands in signoff/pending.
+Why a hierarchy: one flat read bitline of sixty-four schematic cells with the 16-cell column's
+precharge and sense (benches/study, `make flat64`) holds a stored 0 at ff 1.32 V 125 C with
+today's keeper (561.3 mV above the trip after a read held 2.5 us) and keeps its keeper window at
+22.2 % at sf 1.0 V -40 C, but reads a 1 in 2.32 ns from RWL to the sense output at ss 1.0 V
+-40 C, against 0.82 ns for the 16-cell column in the same deck; wider keepers only slow it (2.78
+ns at twice the width, 4.31 ns at four times, no read at eight times). The drawn hierarchy
+reaches the global sense output in 1.736 ns at ss on its extraction.
+
+The control of tac8t_64 is the same RTL with ADDR_BITS = 6: its testbench and reset test (`make
+logic64`) give 0 failures in 500,059 checks and 0 unknown outputs in 93 checks. Its flow run,
+bridges and macro benches are not built yet.
+
+The periphery of tac8t_64 (decoder for six address bits, timing, the control's flow) and its
+macro benches are not built yet; tac8t_64 stands in signoff/pending.
 
 ## Plots
 
