@@ -111,10 +111,13 @@ while OPEN is low (logic_bench). doc/datasheet.md holds every figure with its co
 | RST_N | in | 1 | Reset, low active and synchronous to CLK. Sampled like MEN, it forces idle from the next low phase |
 | VDD, VSS | supply | | 1.0 to 1.32 V, nominal 1.2 V |
 
-Inputs are sampled at the rising edge. ADDR, DIN and WEN need 1.0 ns of setup, and MEN and RST_N
-3.0 ns, which covers the restore of every RBL from VSS after an idle or reset cycle. Every input
-needs 0 ns of hold. The own row setup_read_write holds the setup times at every corner with the
-control's longest routed paths; doc/datasheet.md gives the figures behind them. CLK may stay
+Inputs are sampled at the rising edge. ADDR, DIN and WEN need 1.0 ns of setup and 0.1 ns of
+hold, and MEN and RST_N 3.0 ns of setup, which covers the restore of every RBL from VSS after an
+idle or reset cycle, and 0 ns of hold. The setup and hold sweep on the drawn core (`make
+setup_hold` at ss, sf, fs and ff) needed at most 0.72 ns of setup for ADDR, DIN and WEN, 2.13 ns
+for MEN, and 0.09 ns of hold for ADDR, DIN and WEN at ss; the own row setup_read_write holds the
+stated setup times at every corner with the control's longest routed paths. doc/datasheet.md
+gives every figure. CLK may stay
 high for any time.
 
 ## Use

@@ -80,26 +80,36 @@ Inputs must be stable from the setup time before the rising CLK edge to the hold
 
 | Pin | Setup | Hold |
 |---|---|---|
-| ADDR, DIN, WEN | 1.0 ns | 0 ns |
+| ADDR, DIN, WEN | 1.0 ns | 0.1 ns |
 | MEN, RST_N | 3.0 ns | 0 ns |
 
-The setup times are held by the own row setup_read_write at every corner: a read of 0x0000 right
-after an idle cycle, behind a read of 0xFFFF, then two writes and two reads, with every pin moving
-at its stated setup time before the edge and the control's setup bridges in place (each pin's
-longest routed path, the earliest branch of OPEN's clock tree, and the routed delay from each
-latch to its port). It reads 0 wrong bits at all five corners on the drawn core (setup bench of
-the sign-off run). With 0.5 ns for ADDR, DIN and WEN and 2.5 ns for MEN the same bench gave 16 to
-32 wrong bits at ss, sf and fs on the schematic periphery: at 1.0 V the latched address and data
-then reach the decoder and the write drivers after the wordline enables, and the RBL restore
-after idle starts 0.4 ns later than the control's port had been thought to allow.
+The figures below are from `make setup_hold` on the drawn core's extraction at ss 1.0 V -40 C,
+sf and fs 1.0 V, and ff 1.32 V 125 C (run of 2026-12-25, build/setup_hold). Each case is one
+access with one pin moving at an offset from the edge, searched by bisection over -1 to 4 ns for
+setup (0.16 ns steps at the end) and -0.5 to 0.5 ns for hold (0.03 ns steps); a setup case
+carries the control's setup bridges (each pin's longest routed path, the earliest branch of
+OPEN's clock tree, the routed delay from each latch to its port), a hold case the hold bridges
+(shortest paths, latest branch). A figure is the smallest offset at which the access was right;
+-0.5 ns means the case passed at the end of the range.
 
-The hold time of 0 ns is from the earlier sweep (`make setup_hold` at ss and ff, schematic
-periphery), whose hold cases carried the shortest routed paths; a hold failure is the new value
-reaching a latch before it closes, which the periphery does not bear on. The sweep's setup
-cases had carried the hold bridges and are withdrawn. `make setup_hold` now runs every setup
-case on the setup bridges and every hold case on the hold bridges at ss, sf, fs and ff; it was
-not run to its end on the drawn core in this revision, so the setup times above stand on the
-setup row alone.
+| Pin | Setup ss | sf | fs | ff | Hold ss | sf | fs | ff |
+|---|---|---|---|---|---|---|---|---|
+| ADDR | -0.06 | 0.41 | 0.25 | 0.25 | 0.09 | 0.06 | 0.00 | 0.00 |
+| DIN | -0.06 | 0.09 | 0.09 | 0.09 | 0.09 | 0.06 | 0.00 | 0.00 |
+| WEN | 0.41 | 0.72 | 0.72 | 0.25 | 0.09 | 0.03 | 0.00 | 0.00 |
+| MEN | 2.13 | 2.13 | 2.13 | 0.72 | -0.50 | -0.50 | -0.50 | -0.44 |
+
+No case failed over its whole range. The stated setup times keep 0.28 ns over the worst case
+(WEN at sf and fs, a write turned into a read) and 0.88 ns over MEN's wake read, and the own row
+setup_read_write holds them at all five corners with every pin moving at its stated setup time
+(0 wrong bits, setup bench of the sign-off run). RST_N is not moved by the sweep: it enters the
+control through MEN's gate and latch and takes MEN's setup bridge in the setup row.
+
+The hold time of ADDR, DIN and WEN grew from 0 ns on the schematic periphery to 0.09 ns at ss on
+the drawn core: the drawn timing chain brings OPEN 62 ps later than the control's flow
+constraints assume (see the design notes, OPEN latency of the flow's constraints), so a latch
+closes later and a new value can still slip in. The datasheet states 0.1 ns until the flow is
+run again with the drawn chain's latency.
 
 ### Shortest clock
 
@@ -494,5 +504,4 @@ Everything that is not met stands in signoff/pending, which CI prints.
   capacitance at nominal wiring; it stays listed until the extraction follows the wiring corner.
 - The 64-word variant tac8t_64 is not built yet beyond its drawn 64-row column, whose planted
   case global_keeper_missing is not caught (see Drawn 64-row column of tac8t_64).
-- The setup and hold sweep was not run to its end on the drawn core (see Setup and hold).
 - The control's layout is the flow's and is not joined to the core's drawing.

@@ -349,6 +349,12 @@ revision. By hand, the longer L takes 62, 33 and 22 ps off the flow's hold slack
 least 0.34 ns (fast) and 0.36 ns (slow) against 0. The macro benches do not depend on the
 figure, because they simulate the drawn chain with the flow's own paths in the bridges.
 
+The setup and hold sweep on the drawn core (`make setup_hold`, 2026-12-25) shows what the later
+OPEN costs: ADDR, DIN and WEN now need 0.09 ns of hold at ss 1.0 V -40 C (0.06 ns at sf, 0 at
+fs and ff), where the schematic periphery needed none. The datasheet and README state 0.1 ns of
+hold for them until the flow is run with the drawn chain's latency and its hold pads, and the
+gate netlist, the bridges and the benches follow it.
+
 ## The 64-row column's supply floated in simulation
 
 The first run of the drawn 64-row column passed DRC and LVS and held the stored 0 in the 40 MHz
