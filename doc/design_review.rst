@@ -219,7 +219,8 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - Own row setup_read_write: a read after idle, two writes and two reads with every pin
        moving at its stated setup time, 0 wrong bits at all five corners (schematic periphery,
        extracted column). At 0.5 / 2.5 ns the same bench gave 16 to 32 wrong bits at ss, sf and
-       fs. ``make setup_hold`` records the sweep.
+       fs. ``make setup_hold`` on the drawn core (ss, sf, fs, ff) needed at most 0.72 ns of setup
+       for ADDR, DIN and WEN, 2.13 ns for MEN, and 0.09 ns of hold at ss, now stated as 0.1 ns.
    * - R29
      - The keeper fault widened only the schematic keeper, so the macro, which simulates the
        drawn column, never saw it, and the model's move rested on a run outside CI.
