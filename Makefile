@@ -11,7 +11,7 @@ SIM_CORNER = $(patsubst mos_%,%,$(CORNER))
 AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SIM = signoff sim signoff/tac8t.toml
 
-.PHONY: all ctrl ctrl64 logic64 gds extracted generate snm write read macro leakage power column column64 flat64 write_samples layout rules crossings logic model stack_match setup_hold clock pytest signoff test clean
+.PHONY: all ctrl ctrl64 logic64 flow64 gds extracted generate snm write read macro leakage power column column64 flat64 write_samples layout rules crossings logic model stack_match setup_hold clock pytest signoff test clean
 
 all: ctrl
 
@@ -104,6 +104,12 @@ crossings: ctrl gds
 # CONTROL TESTBENCH AND RESET TEST IN ICARUS
 logic:
 	signoff sim signoff/tac8t.toml logic --out build/logic
+
+# The six-bit control's flow with the 16-word control's derates, its gate netlist and bridges
+# checked against cells/tac8t_ctrl64_gates.spice and cells/tac8t_ctrl64_io.spice
+flow64:
+	mkdir -p build/flow64run
+	SIGNOFF_DIR=build/flow64run $(PYTHON) -m tac8t.flow_bench --addr-bits 6
 
 # The same testbench and reset test on the six-bit control of tac8t_64
 logic64:

@@ -11,6 +11,7 @@ from .kit import SetupError, header, kit_models, spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
+CONFIG = FLOW / "config.mk"
 WORK = ROOT / "build" / "flow"
 RESULTS = WORK / "results" / "ihp-sg13g2" / "tac8t_ctrl" / "base"
 REPORTS = WORK / "reports" / "ihp-sg13g2" / "tac8t_ctrl" / "base"
@@ -50,6 +51,36 @@ BORROW = re.compile(r"^(max time borrow|actual time borrow)\s+(-?\d+\.\d+)\s*$")
 
 class FlowError(RuntimeError):
     pass
+
+
+def configure(addr_bits: int) -> None:
+    """Points the bench at the control of the 16-word macro (4 address bits, the defaults above)
+    or at that of tac8t_64 (6), which has its own flow settings, work area, gate netlist and
+    co-simulation wrapper."""
+    global CONFIG, WORK, RESULTS, REPORTS, LOGS, NETLIST, COMMITTED_GATES, BRIDGES, DATA_PINS, PORT_GROUPS
+    if addr_bits == 4:
+        return
+    if addr_bits != 6:
+        raise FlowError(f"the control has 4 or 6 address bits, not {addr_bits}")
+    nickname = "tac8t_ctrl64"
+    CONFIG = FLOW / "config64.mk"
+    WORK = ROOT / "build" / "flow64"
+    RESULTS = WORK / "results" / "ihp-sg13g2" / nickname / "base"
+    REPORTS = WORK / "reports" / "ihp-sg13g2" / nickname / "base"
+    LOGS = WORK / "logs" / "ihp-sg13g2" / nickname / "base"
+    NETLIST = WORK / "tac8t_ctrl_routed.v"
+    COMMITTED_GATES = ROOT / "cells" / "tac8t_ctrl64_gates.spice"
+    BRIDGES = ROOT / "cells" / "tac8t_ctrl64_io.spice"
+    DATA_PINS = ["wen"] + [f"addr[{bit}]" for bit in range(addr_bits)] + [f"din[{bit}]" for bit in range(16)]
+    PORT_GROUPS = {**PORT_GROUPS, "addr": [f"addr_q[{bit}]" for bit in range(addr_bits)]}
+
+
+def address_bits(argv: list[str]) -> int:
+    if len(argv) == 1:
+        return 4
+    if len(argv) == 3 and argv[1] == "--addr-bits" and argv[2] in ("4", "6"):
+        return int(argv[2])
+    raise FlowError(f"usage: python3 -m tac8t.flow_bench [--addr-bits 4|6], not {' '.join(argv[1:])}")
 
 
 def log_folder() -> Path:
@@ -103,7 +134,7 @@ def run_flow(folder: Path, environment: dict) -> None:
 
     # make runs from build/flow, so that nothing the tools write lands under FLOW_HOME
     makefile = Path(os.environ["FLOW_HOME"]) / "Makefile"
-    make = ["make", "-f", str(makefile), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={WORK}"]
+    make = ["make", "-f", str(makefile), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}"]
     run(make + ["finish"], folder / "flow_make.log", WORK, environment)
     run(make + ["drc"], folder / "flow_drc.log", WORK, environment)
     for name in ("6_final.odb", "6_final.spef", "6_final.v"):
@@ -364,8 +395,9 @@ def write_pin_table(results: dict, target: Path) -> None:
     target.write_text("\n".join(lines) + "\n")
 
 
-def main() -> int:
+def main(argv: list[str]) -> int:
     try:
+        configure(address_bits(argv))
         for key in ("PDK_ROOT", "FLOW_HOME"):
             if not os.environ.get(key):
                 raise FlowError(f"{key} is not set")
@@ -437,4 +469,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
