@@ -469,11 +469,15 @@ ns at twice the width, 4.31 ns at four times, no read at eight times). The drawn
 reaches the global sense output in 1.736 ns at ss on its extraction.
 
 The control of tac8t_64 is the same RTL with ADDR_BITS = 6: its testbench and reset test (`make
-logic64`) give 0 failures in 500,059 checks and 0 unknown outputs in 93 checks. Its flow run,
-bridges and macro benches are not built yet.
+logic64`) give 0 failures in 500,059 checks and 0 unknown outputs in 93 checks. Its own flow run
+(`make flow64`, flow/config64.mk, the 16-word control's derates) routes it with no violation,
+1.063 ns of setup slack and 0.360 ns of hold slack over the slow and fast Liberty corners, and
+79.3 uW of logic power at 40 MHz typical; its 24 latches and 50 hold pads are in
+cells/tac8t_ctrl64_gates.spice, and its routed paths in the bridges of
+cells/tac8t_ctrl64_io.spice, the co-simulation wrapper with six address bits.
 
-The periphery of tac8t_64 (decoder for six address bits, timing, the control's flow) and its
-macro benches are not built yet; tac8t_64 stands in signoff/pending.
+The periphery of tac8t_64 (decoder for six address bits, timing chain) and its macro benches are
+not built yet; tac8t_64 stands in signoff/pending.
 
 ## Plots
 
