@@ -98,6 +98,7 @@ crossings: ctrl gds
 	signoff sim benches/crossings.toml snm --corner $(DIAGONAL_OFF) --out build/crossings/snm
 	signoff sim benches/crossings.toml write --corner $(DIAGONAL_OFF) --out build/crossings/write
 	signoff sim benches/crossings.toml column --out build/crossings/column
+	signoff sim benches/crossings.toml column64 --corner $(DIAGONAL_OFF) --out build/crossings/column64
 	signoff sim benches/crossings.toml write_timing --corner $(DIAGONAL_OFF) --out build/crossings/write_timing
 	signoff sim benches/crossings.toml read --corner ff_wcs,ss_bcs --out build/crossings/read
 

@@ -62,6 +62,27 @@ wiring corner.
 
 An earlier run of the same bench on the schematic column gave margins within 1 mV of these.
 
+
+## 64-row column of tac8t_64
+
+`signoff sim benches/crossings.toml column64 --corner ss_cold_low,ss_cold_high,ff_hot_low,sf_cold,fs_hot
+--out build/crossings/column64` (in `make crossings`), the 64-row column bench on the extracted
+64-row column: a stored 0 in the far row of the far block against sixty-three cells holding 1,
+margins above the trip at the end of the 12.4 ns window, after a read held 2.5 us and at the end
+of a read held 50 us, then a read of a 1 timed from the wordline to the local and the global
+sense output.
+
+| Crossing | Sense trip (mV) | Worse window margin (mV) | Local, global hold margin at 50 us (mV) | Wordline to local, global sense (ns) |
+|---|---|---|---|---|
+| ss_cold_low | 527.9 | 471.6 | 472.1, 471.6 | 0.863, 1.736 |
+| ss_cold_high | 704.1 | 615.1 | 615.9, 615.3 | 0.328, 0.692 |
+| ff_hot_low | 556.3 | 438.9 | 439.9, 442.4 | 0.398, 0.807 |
+| sf_cold | 565.1 | 434.4 | 434.9, 434.4 | 0.624, 1.305 |
+| fs_hot | 512.0 | 484.5 | 485.9, 487.2 | 0.492, 1.049 |
+
+Both keepers hold at every crossing, and the slowest read through the global stage is the
+signed-off ss 1.0 V -40 C corner's.
+
 ## Read path
 
 `signoff sim benches/crossings.toml read --corner ff_wcs,ss_bcs --out build/crossings/read`,
