@@ -89,7 +89,21 @@ configuration, signoff/tac8t_column64.toml:
 | column64_global_hold_margin (own row) | at least 100 mV | 573 mV | ff 1.32 V 125 C, read held 50 us | extracted 64-row column |
 | column64 DRC and LVS | no error, match | no error, match | | layout |
 
-Its decoder, timing, control and macro benches are not built yet.
+Its decoder, timing chain and macro benches are not built yet; its control, the same RTL with six
+address bits, passes the logic bench and reset test and routes clean in its own flow run. One
+column of tac8t_64, as drawn:
+
+```
+   GRBL (Metal4) <----------------------------------------------+
+      |                                                         |
+   block 3: 16 cells, precharge, clamp, keeper, sense --> pull-down + footer (REN3)
+   block 2: 16 cells, precharge, clamp, keeper, sense --> pull-down + footer (REN2)
+   block 1: 16 cells, precharge, clamp, keeper, sense --> pull-down + footer (REN1)
+   block 0: 16 cells, precharge, clamp, keeper, sense --> pull-down + footer (REN0)
+      |                                                         |
+   global sense: precharge, clamp, keeper, skewed inverter --> GSOUT --> output register
+   WBL/WBLB: one pair through all four blocks, their four write drivers enabled together
+```
 
 The planted faults are caught in the same run: PU and PG exchanged (write_margin), the RBL via
 left out at the far pair (read_access through the core, and LVS of the column), the strap from
