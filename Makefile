@@ -11,7 +11,7 @@ SIM_CORNER = $(patsubst mos_%,%,$(CORNER))
 AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SIM = signoff sim signoff/tac8t.toml
 
-.PHONY: all ctrl ctrl64 logic64 flow64 gds extracted generate snm write read macro leakage power column column64 flat64 write_samples layout rules crossings logic model stack_match setup_hold clock pytest signoff test clean
+.PHONY: all ctrl ctrl64 logic64 flow64 decoder64 gds extracted generate snm write read macro leakage power column column64 flat64 write_samples layout rules crossings logic model stack_match setup_hold clock pytest signoff test clean
 
 all: ctrl
 
@@ -55,6 +55,7 @@ generate:
 	$(PYTHON) cells/gen_levels.py
 	$(PYTHON) benches/gen_includes.py
 	$(PYTHON) benches/gen_column64.py
+	$(PYTHON) benches/gen_decoder64.py
 	$(PYTHON) benches/study/gen_flat64.py
 	$(PYTHON) benches/gen_macro.py
 
@@ -111,6 +112,10 @@ logic:
 flow64:
 	mkdir -p build/flow64run
 	SIGNOFF_DIR=build/flow64run $(PYTHON) -m tac8t.flow_bench --addr-bits 6
+
+# The row decoder of tac8t_64 over all sixty-four addresses at every corner (design review R36)
+decoder64:
+	signoff sim benches/decoder64.toml decoder64 --corner tt,ss,ff,sf,fs --out build/decoder64
 
 # The same testbench and reset test on the six-bit control of tac8t_64
 logic64:

@@ -1,5 +1,5 @@
-"""Types out the regular levels tac8t_column.spice, tac8t_core.spice, tac8t_macro.spice and
-tac8t_column64.spice."""
+"""Types out the regular levels tac8t_column.spice, tac8t_core.spice, tac8t_macro.spice,
+tac8t_column64.spice and tac8t_decoder64.spice."""
 
 from pathlib import Path
 
@@ -86,6 +86,32 @@ def column64():
     return "\n".join(lines)
 
 
+def decoder64():
+    """The row decoder of tac8t_64: three predecoders, a block enable for each local block, and
+    sixteen row drivers a block fed by the block's own enables."""
+    rows = BLOCKS * ROWS
+    rwl = " ".join(f"rwl{k}" for k in range(rows))
+    wwl = " ".join(f"wwl{k}" for k in range(rows))
+    ren = " ".join(f"ren{b}" for b in range(BLOCKS))
+    lines = [NOTE,
+             "* The supplies lead the port list (see column64).",
+             f".subckt tac8t_decoder64 vdd vss aq5 aq4 aq3 aq2 aq1 aq0 rwl_en wwl_en {rwl} {wwl} {ren}",
+             "", "* PREDECODERS",
+             "* The low and high lines each feed thirty-two NAND3 inputs, four times the 16-word load.",
+             "xpredlo aq1 aq0 pl0 pl1 pl2 pl3 vdd vss tac8t_predecoder",
+             "xpredhi aq3 aq2 ph0 ph1 ph2 ph3 vdd vss tac8t_predecoder",
+             "xpredblk aq5 aq4 pb0 pb1 pb2 pb3 vdd vss tac8t_predecoder",
+             "", "* BLOCK ENABLES"]
+    for b in range(BLOCKS):
+        lines.append(f"xblk{b} pb{b} rwl_en wwl_en ren{b} wwl_en{b} vdd vss tac8t_block_enable")
+    lines += ["", "* ROW DRIVERS"]
+    for k in range(rows):
+        b = k // ROWS
+        lines.append(f"xrow{k} pl{k % 4} ph{(k // 4) % 4} ren{b} wwl_en{b} rwl{k} wwl{k} vdd vss tac8t_row_driver")
+    lines += [".ends tac8t_decoder64", ""]
+    return "\n".join(lines)
+
+
 def macro():
     addr = " ".join(f"a{i}" for i in reversed(range(4)))
     din = " ".join(f"d{i}" for i in reversed(range(BITS)))
@@ -108,3 +134,4 @@ if __name__ == "__main__":
     (HERE / "tac8t_core.spice").write_text(core())
     (HERE / "tac8t_macro.spice").write_text(macro())
     (HERE / "tac8t_column64.spice").write_text(column64())
+    (HERE / "tac8t_decoder64.spice").write_text(decoder64())

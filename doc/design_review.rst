@@ -294,3 +294,14 @@ covers it. A finding whose part is not built yet says so, and its part stands in
        after 50 us at ff 1.32 V 125 C, because the footers stack the pull-downs' leakage and the
        off precharge leaks more. The planted case global_keeper_missing stays in as a listed
        miss in ``signoff/pending``.
+   * - R36
+     - The 64-word function row cannot see a block-address fault: words 0, 16, 32 and 48 hold
+       the same checkerboard word, so a stuck ADDR[4] or two blocks firing together leave 256 of
+       256.
+     - Serious
+     - A decoder bench that walks all sixty-four addresses and counts wrong or extra wordlines
+       and block enables; a walking-address pass in the 64-word function bench.
+     - ``make decoder64`` (benches/decoder64.toml): 0 wrong and 0 extra lines at all five
+       corners on the schematic decoder, and 1 and 1 on a copy with row 17 on block 0's enable.
+       The rows themselves, and the walking-address pass, wait for the configuration of tac8t_64
+       (``signoff/pending``).

@@ -476,8 +476,18 @@ logic64`) give 0 failures in 500,059 checks and 0 unknown outputs in 93 checks. 
 cells/tac8t_ctrl64_gates.spice, and its routed paths in the bridges of
 cells/tac8t_ctrl64_io.spice, the co-simulation wrapper with six address bits.
 
-The periphery of tac8t_64 (decoder for six address bits, timing chain) and its macro benches are
-not built yet; tac8t_64 stands in signoff/pending.
+The row decoder of tac8t_64 (cells/tac8t_decoder64.spice, schematic) adds a third predecoder for
+ADDR[5:4], whose lines gate the timing chain's wordline enables in one block enable per local
+block (cells/tac8t_block_enable.spice); the read enable of a block also drives its sixteen local
+footers. The sixteen row drivers of a block are the 16-word macro's. `make decoder64` walks all
+sixty-four addresses with both wordline enables pulsed in each 10 ns cycle, with each wordline
+loaded by sixteen cells' gates and the extracted column's wire, and counts the addressed RWL, WWL
+or block enable below 0.9 VDD and any other above 0.1 VDD: 0 wrong and 0 extra lines at tt, ss,
+ff, sf and fs (build/decoder64, schematic decoder). With row 17 moved onto block 0's read enable
+in a copy the same bench counts 1 wrong and 1 extra line at tt.
+
+The timing chain of tac8t_64 and its macro benches are not built yet; tac8t_64 stands in
+signoff/pending.
 
 ## Plots
 
