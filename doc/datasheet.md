@@ -516,6 +516,10 @@ Everything that is not met stands in signoff/pending, which CI prints.
   leaks in the bench. It gates nothing.
 - The crossing of passives against transistors shows nothing while the extraction is
   capacitance at nominal wiring; it stays listed until the extraction follows the wiring corner.
-- The 64-word variant tac8t_64 is not built yet beyond its drawn 64-row column, whose planted
-  case global_keeper_missing is not caught (see Drawn 64-row column of tac8t_64).
+- The 64-word variant tac8t_64 is built as far as its drawn 64-row column, its six-bit control
+  (logic bench, reset test, flow run, co-simulation wrapper) and its row decoder; its timing
+  chain, model stage, macro benches and configuration are not. The 64-row column's planted case
+  global_keeper_missing is not caught (see Drawn 64-row column of tac8t_64).
+- The hold time of ADDR, DIN and WEN is 0.1 ns until the control's flow is run with the drawn
+  timing chain's OPEN latency (see Setup and hold).
 - The control's layout is the flow's and is not joined to the core's drawing.
