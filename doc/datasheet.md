@@ -434,6 +434,7 @@ cell is the 16-word column's. The cost is four drivers' switching on every write
 | DRC (kit deck) | no error |
 | LVS | match, 594 devices and 143 ports |
 | Wiring capacitance, whole column | 471.7 fF |
+| Column area a bit, at its 6.6 um pitch | 21.4 um2 (6.6 x 207.3 um for 64 bits), against 18.4 um2 for the 16-cell column; the whole 64-word macro is not drawn yet |
 | GRBL wiring | 59.3 fF (Metal4 over the 64 rows' wordlines) |
 | local RBL wiring | 11.2 fF, as in the 16-cell column |
 | WBL, WBLB wiring | 45.3 fF, 41.7 fF |
