@@ -433,3 +433,14 @@ same deck. The drawn hierarchy reads a 1 from the far block's far row in 0.862 n
 sense and 1.736 ns to the global sense at ss (extracted 64-row column), so it is faster than the
 flat bitline by about 0.6 ns, keeps each local bitline's leakage and keeper window those of the
 16-word column, and keeps the 64-row read within the 16-word macro's read path plus one stage.
+
+## The latch fault stopped applying when the control gained its address width
+
+The clean-clone CI run of 45d50ff ended SIGNOFF FAIL on the macro: its spec group passed 30 of
+30, but the planted case latch_polarity could not be applied, because its first hunk still
+carried the control's old header line, which the address width parameter had changed. A patch
+that does not apply is a fault not tested.
+
+Fix: the patch was written again against the parameterised control; on a copy it turns the
+logic bench's failures from 0 to 409,051. Every patch under tests/faults was then tried against
+the tree (`patch --dry-run`), and all apply.
