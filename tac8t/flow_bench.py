@@ -17,7 +17,9 @@ RESULTS = WORK / "results" / "ihp-sg13g2" / "tac8t_ctrl" / "base"
 REPORTS = WORK / "reports" / "ihp-sg13g2" / "tac8t_ctrl" / "base"
 LOGS = WORK / "logs" / "ihp-sg13g2" / "tac8t_ctrl" / "base"
 NETLIST = WORK / "tac8t_ctrl_routed.v"
+ADDR_BITS = 4
 COMMITTED_GATES = ROOT / "cells" / "tac8t_ctrl_gates.spice"
+GATES_SUBCIRCUIT = "tac8t_ctrl_gates"
 BRIDGES = ROOT / "cells" / "tac8t_ctrl_io.spice"
 BRIDGE_PARAM = re.compile(r"^\.param (ctrl_\w+) = \{vdd > 1\.26 \? ([0-9.]+)n : \(vdd > 1\.1 \? ([0-9.]+)n : ([0-9.]+)n\)\}$", re.M)
 CHAIN_DECK = ROOT / "benches" / "derate_chain.sp"
@@ -57,7 +59,8 @@ def configure(addr_bits: int) -> None:
     """Points the bench at the control of the 16-word macro (4 address bits, the defaults above)
     or at that of tac8t_64 (6), which has its own flow settings, work area, gate netlist and
     co-simulation wrapper."""
-    global CONFIG, WORK, RESULTS, REPORTS, LOGS, NETLIST, COMMITTED_GATES, BRIDGES, DATA_PINS, PORT_GROUPS
+    global CONFIG, WORK, RESULTS, REPORTS, LOGS, NETLIST, ADDR_BITS, COMMITTED_GATES, GATES_SUBCIRCUIT, BRIDGES, \
+        DATA_PINS, PORT_GROUPS
     if addr_bits == 4:
         return
     if addr_bits != 6:
@@ -69,7 +72,9 @@ def configure(addr_bits: int) -> None:
     REPORTS = WORK / "reports" / "ihp-sg13g2" / nickname / "base"
     LOGS = WORK / "logs" / "ihp-sg13g2" / nickname / "base"
     NETLIST = WORK / "tac8t_ctrl_routed.v"
+    ADDR_BITS = addr_bits
     COMMITTED_GATES = ROOT / "cells" / "tac8t_ctrl64_gates.spice"
+    GATES_SUBCIRCUIT = "tac8t_ctrl64_gates"
     BRIDGES = ROOT / "cells" / "tac8t_ctrl64_io.spice"
     DATA_PINS = ["wen"] + [f"addr[{bit}]" for bit in range(addr_bits)] + [f"din[{bit}]" for bit in range(16)]
     PORT_GROUPS = {**PORT_GROUPS, "addr": [f"addr_q[{bit}]" for bit in range(addr_bits)]}
@@ -322,14 +327,20 @@ def hand_check(timing: dict) -> tuple[str, float, float]:
 
 # GATE-LEVEL NETLIST
 
+def gates_command(output: Path) -> list[str]:
+    """The converter's command line for this control: its address width and subcircuit name."""
+    return [sys.executable, str(FLOW / "gates_to_spice.py"), str(NETLIST), "--output", str(output),
+            "--addr-bits", str(ADDR_BITS), "--name", GATES_SUBCIRCUIT]
+
+
 def check_gate_netlist(folder: Path) -> None:
     """The leakage bench holds the committed gate netlist, so it must be this flow's own."""
-    fresh = folder / "tac8t_ctrl_gates.spice"
-    run([sys.executable, str(FLOW / "gates_to_spice.py"), str(NETLIST), "--output", str(fresh)],
-        folder / "gates_to_spice.log", ROOT)
+    fresh = folder / COMMITTED_GATES.name
+    run(gates_command(fresh), folder / "gates_to_spice.log", ROOT)
     if fresh.read_text() != COMMITTED_GATES.read_text():
-        raise FlowError(f"{COMMITTED_GATES} differs from the routed netlist; "
-                        f"write it again with python3 flow/gates_to_spice.py")
+        raise FlowError(f"{COMMITTED_GATES} differs from the routed netlist; write it again with python3 "
+                        f"flow/gates_to_spice.py {NETLIST.relative_to(ROOT)} --addr-bits {ADDR_BITS} "
+                        f"--name {GATES_SUBCIRCUIT} --output {COMMITTED_GATES.relative_to(ROOT)}")
 
 
 # BRIDGE DELAYS OF THE CO-SIMULATION

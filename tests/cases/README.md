@@ -19,3 +19,10 @@ flow_hold_path_wen_slow.txt is the hold path of the pin WEN at the slow corner, 
 timing session of `signoff sim signoff/tac8t.toml flow` (tac8t/flow_bench.py) on 2026-12-25. It
 feeds the flow bench's report parser, whose hand figure 0.3 + d_pin - L - T - t_hold can be
 worked out from the lines themselves.
+
+gates_ctrl4.v and gates_ctrl6.v are small gate netlists of the control with 4 and 6 address bits,
+written for these tests in the form of the flow's routed netlist (build/flow/tac8t_ctrl_routed.v, from
+OpenROAD's write_verilog): every port bit drives or is driven by a kit cell, and two fill cells
+have no devices. They feed flow/gates_to_spice.py in tests/test_gates_to_spice.py, which checks
+the ports of both widths against cells/tac8t_ctrl_io.spice and cells/tac8t_ctrl64_io.spice, and
+that a netlist with address bits the converter was not told about fails.
