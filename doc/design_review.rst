@@ -294,6 +294,19 @@ covers it. A finding whose part is not built yet says so, and its part stands in
        after 50 us at ff 1.32 V 125 C, because the footers stack the pull-downs' leakage and the
        off precharge leaks more. The planted case global_keeper_missing stays in as a listed
        miss in ``signoff/pending``.
+   * - R38
+     - The column64 static and hold rows ran at ff alone, and the copy without the global
+       keeper had been tried at ff, sf 1.32 V and sf 1.0 V, the corners that favour the PMOS. At fs (fast NMOS, slow PMOS) the selected block's footed pull-down and the idle
+       clamp outleak the off global precharge: without its keeper the global bitline of a
+       stored 0 crosses the trip after 9.9 us of a held read, and a tac8t_64 without it would
+       pass CI and read a held 0 as 1.
+     - Serious
+     - The column64 lock gained an fs corner (fs, 1.32 V, 125 C); the local and global static
+       and hold rows and unresolved_column64 run at ff and at fs 1.32 V 125 C; the pending row
+       of global_keeper_missing is removed.
+     - Row column64_global_hold_margin at fs and the planted case global_keeper_missing, caught
+       there at -610.9 mV (625.8 mV on the unpatched column; at ff the copy still holds 454.7
+       mV), ``signoff run signoff/tac8t_column64.toml``, 2026-12-26, extracted 64-row column.
    * - R36
      - The 64-word function row cannot see a block-address fault: words 0, 16, 32 and 48 hold
        the same checkerboard word, so a stuck ADDR[4] or two blocks firing together leave 256 of

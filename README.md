@@ -44,7 +44,7 @@ The macro-level figures below are simulated with the drawn core's extraction in 
 cell figures (SNM, write margin) with the schematic cell. They come from the whole sign-off run
 that `make test` ends with (`signoff run` on signoff/tac8t_column.toml, signoff/tac8t_core.toml
 and signoff/tac8t.toml), run in a clean clone on 2026-12-25; the 64-row column's from `signoff run
-signoff/tac8t_column64.toml` in the working tree the same day.
+signoff/tac8t_column64.toml` in the working tree on 2026-12-26.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
@@ -86,8 +86,17 @@ configuration, signoff/tac8t_column64.toml:
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
 | column64_rbl_margin | at least 100 mV | 571 mV | ff 1.32 V 125 C, worse of local and global | extracted 64-row column |
+| column64_local_hold_margin (own row) | at least 100 mV | 572 mV | ff 1.32 V 125 C, read held 50 us | extracted 64-row column |
+| column64_local_hold_margin (own row) | at least 100 mV | 625 mV | fs 1.32 V 125 C, read held 50 us | extracted 64-row column |
 | column64_global_hold_margin (own row) | at least 100 mV | 573 mV | ff 1.32 V 125 C, read held 50 us | extracted 64-row column |
+| column64_global_hold_margin (own row) | at least 100 mV | 626 mV | fs 1.32 V 125 C, read held 50 us | extracted 64-row column |
 | column64 DRC and LVS | no error, match | no error, match | | layout |
+
+The hold rows run at ff and at fs, fast NMOS against slow PMOS, where the footed pull-down and
+the idle clamp outleak the off global precharge and the global keeper alone holds a stored 0.
+Both planted cases of the column are caught: a local pull-down gated from its local bitline
+(column64_rbl_margin, -745 mV at ff) and the global keeper left out (column64_global_hold_margin,
+-611 mV at fs 1.32 V 125 C; at ff the copy still holds 455 mV, so the keeper is needed at fs).
 
 Its decoder, timing chain and macro benches are not built yet; its control, the same RTL with six
 address bits, passes the logic bench and reset test and routes clean in its own flow run. One
@@ -176,9 +185,8 @@ signoff/tac8t_core.toml` (the drawn core, kind analog), `signoff run
 signoff/tac8t_column64.toml` (the drawn 64-row column of tac8t_64, kind analog) and `signoff run
 signoff/tac8t.toml` (the macro, kind models). Only a verdict of SIGNOFF PASS is signed off. What
 is not met stands in `signoff/pending`, which CI prints: the missed stretch row leakage_hot, the
-crossing of passives against transistors that the capacitance-only extraction cannot show, the
-planted case of the 64-row column that no row catches (its global keeper left out), and the rest
-of the 64-word variant, which is not built yet.
+crossing of passives against transistors that the capacitance-only extraction cannot show, and
+the rest of the 64-word variant, which is not built yet.
 
 ## Layout of the repository
 

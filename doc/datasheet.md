@@ -439,27 +439,32 @@ cell is the 16-word column's. The cost is four drivers' switching on every write
 | local RBL wiring | 11.2 fF, as in the 16-cell column |
 | WBL, WBLB wiring | 45.3 fF, 41.7 fF |
 
-| Row (ff 1.32 V 125 C, extracted column) | Figure | Limit |
-|---|---|---|
-| column64_rbl_margin (locked), worse of local and global in the 40 MHz window | 570.9 mV | at least 100 mV |
-| column64_local_static_margin, read held 2.5 us | 571.5 mV | at least 100 mV |
-| column64_global_static_margin, read held 2.5 us | 574.2 mV | at least 100 mV |
-| column64_local_hold_margin, read held 50 us | 571.5 mV | at least 100 mV |
-| column64_global_hold_margin, read held 50 us | 573.4 mV | at least 100 mV |
-| unresolved_column64 | 0 | 0 |
+| Row (1.32 V 125 C, extracted column) | ff | fs | Limit |
+|---|---|---|---|
+| column64_rbl_margin (locked, ff only), worse of local and global in the 40 MHz window | 570.9 mV | 624.4 mV, not judged | at least 100 mV |
+| column64_local_static_margin, read held 2.5 us | 571.5 mV | 625.2 mV | at least 100 mV |
+| column64_global_static_margin, read held 2.5 us | 574.2 mV | 626.6 mV | at least 100 mV |
+| column64_local_hold_margin, read held 50 us | 571.5 mV | 625.2 mV | at least 100 mV |
+| column64_global_hold_margin, read held 50 us | 573.4 mV | 625.8 mV | at least 100 mV |
+| unresolved_column64 | 0 | 0 | 0 |
 
-All from `signoff run signoff/tac8t_column64.toml` (SIGNOFF OPEN: its one open item is the
-planted case below). The same bench reads a 1 from row 62 after the held read; from the
-wordline's mid-swing to the local and the global sense output's it takes 0.231 and 0.485 ns at
-ff 1.32 V 125 C, and 0.862 and 1.736 ns at ss 1.0 V -40 C (`make column64`, extracted column).
-The global stage thus takes about 0.87 ns at ss against the 0.6 ns of the plan.
+All from `signoff run signoff/tac8t_column64.toml`, 2026-12-26, with the sense trip at 745.1 mV
+(ff) and 693.0 mV (fs). The static and hold rows run at ff and at fs (fast NMOS against slow
+PMOS), where the footed pull-down and the idle clamp outleak the off global precharge and the
+global keeper alone holds a stored 0 (design review R38). The same bench reads a 1 from row 62
+after the held read; from the wordline's mid-swing to the local and the global sense output's it
+takes 0.231 and 0.485 ns at ff 1.32 V 125 C, 0.290 and 0.594 ns at fs 1.32 V 125 C (the run
+above), and 0.862 and 1.736 ns at ss 1.0 V -40 C (`make column64`, extracted column). The global
+stage thus takes about 0.87 ns at ss against the 0.6 ns of the plan.
 
 Planted cases: a local pull-down gated from its local bitline instead of the sense output
 (tests/faults/pd_from_rbl.patch) makes column64_rbl_margin read -745.3 mV, and is caught. The
-global keeper left out (tests/faults/global_keeper_missing.patch) is not caught: the global
-bitline of a stored 0 still stands 454.7 mV above the trip after a read held 50 us at ff 1.32 V
-125 C, and 533.2 mV at sf 1.32 V 125 C, since the off global precharge leaks more than the
-footed pull-downs. It stands in signoff/pending as a listed miss.
+global keeper left out (tests/faults/global_keeper_missing.patch) is caught by
+column64_global_hold_margin at fs 1.32 V 125 C: the global bitline of a stored 0 crosses the trip
+9.9 us into the held read and ends 610.9 mV below it at 50 us (433.8 mV above it after 2.5 us).
+The keeper is needed at fs, not at ff: at ff 1.32 V 125 C the same copy still holds 454.7 mV
+above the trip, and 533.2 mV at sf 1.32 V 125 C, since at the corners that favour the PMOS the
+off global precharge leaks more than the footed pull-downs.
 
 Why a hierarchy: one flat read bitline of sixty-four schematic cells with the 16-cell column's
 precharge and sense (benches/study, `make flat64`) holds a stored 0 at ff 1.32 V 125 C with
@@ -519,8 +524,7 @@ Everything that is not met stands in signoff/pending, which CI prints.
   capacitance at nominal wiring; it stays listed until the extraction follows the wiring corner.
 - The 64-word variant tac8t_64 is built as far as its drawn 64-row column, its six-bit control
   (logic bench, reset test, flow run, co-simulation wrapper) and its row decoder; its timing
-  chain, model stage, macro benches and configuration are not. The 64-row column's planted case
-  global_keeper_missing is not caught (see Drawn 64-row column of tac8t_64).
+  chain, model stage, macro benches and configuration are not.
 - The hold time of ADDR, DIN and WEN is 0.1 ns until the control's flow is run with the drawn
   timing chain's OPEN latency (see Setup and hold).
 - The control's layout is the flow's and is not joined to the core's drawing.

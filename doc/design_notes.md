@@ -444,3 +444,35 @@ that does not apply is a fault not tested.
 Fix: the patch was written again against the parameterised control; on a copy it turns the
 logic bench's failures from 0 to 409,051. Every patch under tests/faults was then tried against
 the tree (`patch --dry-run`), and all apply.
+
+## The global keeper is needed at fs, not at ff
+
+The note "The global keeper does not hold the global bitline" above found no corner where a
+64-row column without its global keeper lost a held 0, but it looked at ff, sf 1.32 V and sf
+1.0 V, the corners that favour the PMOS: there the off 2 x 1.0 um global precharge leaks more
+from VDD than the footed pull-downs take. At fs (fast NMOS, slow PMOS) the balance turns: the
+selected block's footed pull-down and the idle clamp outleak the off global precharge, and only
+the keeper holds the global bitline (design review R38). Without it, at fs 1.32 V 125 C, the
+global bitline of a stored 0 crosses the trip 9.9 us after the read is held open and ends at
+about 82 mV, 610.9 mV below the trip (693.0 mV at fs), when the 50 us window closes. The static and hold rows ran at ff
+alone, so no row saw it.
+
+Fix: the locked limits of the column gained the fs corner (fs, 1.32 V, 125 C); the local and
+global static and hold rows and unresolved_column64 run at ff and at fs, 1.32 V 125 C. The
+planted case global_keeper_missing now fails column64_global_hold_margin at fs and is caught,
+and its row left signoff/pending. Figures of `signoff run signoff/tac8t_column64.toml`,
+2026-12-26, extracted 64-row column, all at 1.32 V 125 C:
+
+| Row | ff | fs | ff, keeper left out | fs, keeper left out |
+|---|---|---|---|---|
+| column64_local_static_margin, read held 2.5 us | 571.5 mV | 625.2 mV | 571.5 mV | 625.2 mV |
+| column64_global_static_margin, read held 2.5 us | 574.2 mV | 626.6 mV | 476.0 mV | 433.8 mV |
+| column64_local_hold_margin, read held 50 us | 571.5 mV | 625.2 mV | 571.5 mV | 625.2 mV |
+| column64_global_hold_margin, read held 50 us | 573.4 mV | 625.8 mV | 454.7 mV | -610.9 mV |
+| unresolved_column64 | 0 | 0 | | |
+
+The sense trip reads 745.1 mV at ff and 693.0 mV at fs. The keeper-less copy is caught by the
+hold row alone: after 2.5 us its global bitline still stands 433.8 mV above the trip at fs. The
+locked column64_rbl_margin stays at ff (570.9 mV): the 40 MHz window is too short for the
+leakage balance to matter, and the same bench at fs reads 624.4 mV, and 630.8 mV on the global
+bitline without the keeper.
