@@ -119,6 +119,104 @@ echo "unresolved_cells = $&unresolved"
 .endc
 """
 
+# TAC8T_64
+# The core of tac8t_64 is schematic, and each of its 64-row columns a flat extraction:
+# xcol3/xblk2/xcell5/q is xcol3.xblk2_xcell5_q.
+BLOCKS = 4
+WORDS64 = BLOCKS * ROWS
+PATTERNS64 = {"read": [0x7FFF] * (WORDS64 - 1) + [0x8000]}
+
+
+def node64(j, word, name):
+    return f"xmacro.xcore.xcol{j}.xblk{word // ROWS}_xcell{word % ROWS}_{name}"
+
+
+# The read and power benches hold only these columns as transistors, the others as loads whose
+# one cell sits on row 63 (cells/tac8t_column64_load.spice).
+CRITICAL64 = (0, 15)
+
+
+def periphery64_state(columns):
+    lines = []
+    for j in range(BITS):
+        lines.append(f".ic v(xmacro.xcore.xout{j}.m)=0 v(xmacro.xcore.xout{j}.s)={{vdd}} v(q{j})=0")
+    for j in columns:
+        lines.append(f".ic v(xmacro.xcore.grbl{j})=0 v(xmacro.xcore.wbl{j})={{vdd}} v(xmacro.xcore.wblb{j})={{vdd}}")
+        lines.append(" ".join([".ic"] + [f"v(xmacro.xcore.xcol{j}.rbl{b})=0" for b in range(BLOCKS)]))
+    return lines
+
+
+def load_cells(words, columns):
+    lines = []
+    for j in sorted(set(range(BITS)) - set(columns)):
+        one = (words[WORDS64 - 1] >> j) & 1
+        q, qb = ("{vdd}", "0") if one else ("0", "{vdd}")
+        lines.append(f".ic v(xmacro.xcore.xcol{j}.xcell.q)={q} v(xmacro.xcore.xcol{j}.xcell.qb)={qb}")
+    return lines
+
+
+def initial64_state(words, columns=range(BITS)):
+    lines = [NOTE]
+    for word, value in enumerate(words):
+        for j in columns:
+            one = (value >> j) & 1
+            q, qb = ("{vdd}", "0") if one else ("0", "{vdd}")
+            lines.append(f".ic v({node64(j, word, 'q')})={q} v({node64(j, word, 'qb')})={qb}")
+    return "\n".join(lines + load_cells(words, columns) + periphery64_state(columns)) + "\n"
+
+
+def initial64_fill():
+    lines = [NOTE]
+    for word in range(WORDS64):
+        for j in range(BITS):
+            lines.append(f".ic v({node64(j, word, 'q')})={{fill*vdd}} v({node64(j, word, 'qb')})={{(1-fill)*vdd}}")
+    return "\n".join(lines + periphery64_state(range(BITS))) + "\n"
+
+
+def save64_cells(columns=range(BITS)):
+    lines = [NOTE]
+    for j in columns:
+        for block in range(BLOCKS):
+            words = range(block * ROWS, (block + 1) * ROWS)
+            lines.append(".save " + " ".join(f"v({node64(j, w, 'q')}) v({node64(j, w, 'qb')})" for w in words))
+    return "\n".join(lines) + "\n"
+
+
+def unresolved64(columns=range(BITS)):
+    return NOTE + f"""
+* UNRESOLVED CELLS AT THE END OF THE RUN
+.control
+let unresolved = 0
+foreach j {' '.join(str(j) for j in columns)}
+  foreach b 0 1 2 3
+    foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let split = v(xmacro.xcore.xcol{{$j}}.xblk{{$b}}_xcell{{$k}}_q) - v(xmacro.xcore.xcol{{$j}}.xblk{{$b}}_xcell{{$k}}_qb)
+      let last = abs(split[length(split) - 1])
+      if last < 0.8 * vsup
+        let unresolved = unresolved + 1
+      end
+    end
+  end
+end
+echo "unresolved_cells = $&unresolved"
+.endc
+"""
+
+def rbl64_records():
+    """The selected block's local RBL and the global RBL of the critical column that holds a 0, for
+    the margin at the end of the sense window."""
+    columns = [j for j in CRITICAL64 if (PATTERNS64["read"][-1] >> j) & 1 == 0]
+    local = [f"xmacro.xcore.xcol{j}.rbl{BLOCKS - 1}" for j in columns]
+    glob = [f"xmacro.xcore.grbl{j}" for j in columns]
+    save = NOTE + "".join(f".save {' '.join(f'v({n})' for n in group)}\n" for group in (local, glob))
+    lets = [f"let local{j} = v({n})" for j, n in zip(columns, local)]
+    lets += [f"let global{j} = v({n})" for j, n in zip(columns, glob)]
+    names = " ".join(f"local{j}" for j in columns) + " " + " ".join(f"global{j}" for j in columns)
+    write = NOTE + "\n* RAW DATA FOR THE RBL MARGINS\n.control\nlet sen = v(xmacro.xcore.sen)\n" + \
+        "\n".join(lets) + f"\nwrite rbl_hold.raw sen {names}\n.endc\n"
+    return save, write
+
+
 if __name__ == "__main__":
     INC.mkdir(exist_ok=True)
     (INC / "save_cells.inc").write_text(save_cells())
@@ -130,3 +228,13 @@ if __name__ == "__main__":
     (INC / "ic_core.inc").write_text(core_state(PATTERNS["read"]))
     (INC / "unresolved_core.inc").write_text(CORE_UNRESOLVED)
     (INC / "save_core_cells.inc").write_text(save_core_cells())
+    (INC / "ic_read64.inc").write_text(initial64_state(PATTERNS64["read"], CRITICAL64))
+    (INC / "ic_zeros64.inc").write_text(initial64_state([0] * WORDS64))
+    (INC / "ic_fill64.inc").write_text(initial64_fill())
+    (INC / "save_cells64.inc").write_text(save64_cells())
+    (INC / "unresolved64.inc").write_text(unresolved64())
+    (INC / "save_cells64_loads.inc").write_text(save64_cells(CRITICAL64))
+    (INC / "unresolved64_loads.inc").write_text(unresolved64(CRITICAL64))
+    save, write = rbl64_records()
+    (INC / "save_rbl64.inc").write_text(save)
+    (INC / "write_rbl64.inc").write_text(write)

@@ -22,6 +22,23 @@ def checkerboard(word):
     return 0x5555 if word % 2 == 0 else 0xAAAA
 
 
+def wake_cycles():
+    """Reads of a stored 0x0000 straight after reset release and after idle, each behind a read of
+    0xFFFF, so that a read that never happens leaves ones on DOUT and counts as wrong."""
+    return [
+        dict(op="write", addr=0, data=0x0000),
+        dict(op="write", addr=1, data=0xFFFF),
+        dict(op="read", addr=1, expect=0xFFFF, kind="wake"),
+        dict(op="read", addr=0, rst_n=0),
+        dict(op="read", addr=0, rst_n=0),
+        dict(op="read", addr=0, expect=0x0000, kind="wake", rst_release=True),
+        dict(op="read", addr=1, expect=0xFFFF, kind="wake"),
+        dict(op="idle", addr=0),
+        dict(op="idle", addr=0),
+        dict(op="read", addr=0, expect=0x0000, kind="wake", men_rise=True),
+    ]
+
+
 def cycles():
     """One dict a cycle: the inputs that the rising edge of that cycle samples."""
     sequence = []
@@ -34,19 +51,7 @@ def cycles():
     for word in range(WORDS):
         sequence.append(dict(op="read", addr=word, expect=checkerboard(word) ^ 0xFFFF, kind="checker"))
 
-    # reads of a stored 0x0000 straight after reset release and after idle,
-    # each behind a read of 0xFFFF, so that a read that never happens
-    # leaves ones on DOUT and counts as wrong
-    sequence.append(dict(op="write", addr=0, data=0x0000))
-    sequence.append(dict(op="write", addr=1, data=0xFFFF))
-    sequence.append(dict(op="read", addr=1, expect=0xFFFF, kind="wake"))
-    sequence.append(dict(op="read", addr=0, rst_n=0))
-    sequence.append(dict(op="read", addr=0, rst_n=0))
-    sequence.append(dict(op="read", addr=0, expect=0x0000, kind="wake", rst_release=True))
-    sequence.append(dict(op="read", addr=1, expect=0xFFFF, kind="wake"))
-    sequence.append(dict(op="idle", addr=0))
-    sequence.append(dict(op="idle", addr=0))
-    sequence.append(dict(op="read", addr=0, expect=0x0000, kind="wake", men_rise=True))
+    sequence += wake_cycles()
 
     # walking address: word 0 still holds 0x0000, so a row decoded onto
     # word 0 or onto another power of two shows up as wrong bits
@@ -56,6 +61,33 @@ def cycles():
         sequence.append(dict(op="read", addr=word, expect=0x0000 if word == 0 else 0xFFFF,
                              kind="address"))
     return sequence
+
+
+# TAC8T_64
+# Both ends of every local block, and the walking address over all six bits
+ENDS64 = (0, 15, 16, 31, 32, 47, 48, 63)
+WALK64 = (1, 2, 4, 8, 16, 32)
+
+
+def cycles64(words=ENDS64):
+    sequence = []
+    for flip in (0, 0xFFFF):
+        for word in words:
+            sequence.append(dict(op="write", addr=word, data=checkerboard(word) ^ flip))
+        for word in words:
+            sequence.append(dict(op="read", addr=word, expect=checkerboard(word) ^ flip, kind="checker"))
+    sequence += wake_cycles()
+    for word in WALK64:
+        sequence.append(dict(op="write", addr=word, data=0xFFFF))
+    for word in (0,) + WALK64:
+        sequence.append(dict(op="read", addr=word, expect=0x0000 if word == 0 else 0xFFFF,
+                             kind="address"))
+    return sequence
+
+
+def read64_cycles():
+    """Two reads of word 63, the far row of the block farthest from the global sense."""
+    return [dict(op="read", addr=63), dict(op="read", addr=63)]
 
 
 def setup_cycles():
@@ -112,13 +144,13 @@ def standby_cycles():
     return [dict(op="idle", addr=0)]
 
 
-def levels(cycle):
+def levels(cycle, addr_bits=4):
     write = cycle["op"] == "write"
     return {
         "men": 0 if cycle["op"] == "idle" else 1,
         "wen": 1 if write else 0,
         "rst_n": cycle.get("rst_n", 1),
-        **{f"a{i}": (cycle["addr"] >> i) & 1 for i in range(4)},
+        **{f"a{i}": (cycle["addr"] >> i) & 1 for i in range(addr_bits)},
         **{f"d{j}": (cycle.get("data", 0) >> j) & 1 for j in range(BITS)},
     }
 
@@ -127,11 +159,11 @@ def edge(n):
     return FIRST_EDGE + n * PERIOD
 
 
-def stimulus(sequence, at_setup=False):
-    pins = list(levels(sequence[0]))
-    points = {pin: [(0.0, levels(sequence[0])[pin])] for pin in pins}
+def stimulus(sequence, at_setup=False, addr_bits=4):
+    pins = list(levels(sequence[0], addr_bits))
+    points = {pin: [(0.0, levels(sequence[0], addr_bits)[pin])] for pin in pins}
     for n in range(1, len(sequence)):
-        now = levels(sequence[n])
+        now = levels(sequence[n], addr_bits)
         for pin in pins:
             last = points[pin][-1][1]
             if now[pin] == last:
@@ -179,6 +211,14 @@ if __name__ == "__main__":
     (INC / "read_stimulus.inc").write_text(stimulus(read_cycles()))
     (INC / "standby_stimulus.inc").write_text(stimulus(standby_cycles()))
 
+    (INC / "macro64_stimulus.inc").write_text(stimulus(cycles64(), addr_bits=6))
+    (INC / "macro64_expected.txt").write_text(expected(cycles64()))
+    (INC / "macro64_all_stimulus.inc").write_text(stimulus(cycles64(range(64)), addr_bits=6))
+    (INC / "macro64_all_expected.txt").write_text(expected(cycles64(range(64))))
+    (INC / "read64_stimulus.inc").write_text(stimulus(read64_cycles(), addr_bits=6))
+    (INC / "power64_stimulus.inc").write_text(stimulus(power_cycles()[:6], addr_bits=6))
+    (INC / "standby64_stimulus.inc").write_text(stimulus(standby_cycles(), addr_bits=6))
+
     pins = " ".join(f"d{j}" for j in reversed(range(BITS)))
     dout = " ".join(f"q{j}" for j in reversed(range(BITS)))
     loads = "\n".join(f"cq{j} q{j} 0 10f" for j in reversed(range(BITS)))
@@ -188,3 +228,11 @@ if __name__ == "__main__":
         "\n* MACRO WITH ITS DOUT PIN LOADS\n"
         f"xmacro clk men wen rst_n a3 a2 a1 a0\n+ {pins}\n+ {dout} vdd 0 tac8t_macro\n\n"
         f"{loads}\n")
+    for suffix in ("", "_loads"):
+        (INC / f"dut64{suffix}.inc").write_text(
+            NOTE + "\n* LEVELS ABOVE THE LEAF BLOCKS\n"
+            ".include cells/tac8t_wires64.spice\n.include cells/tac8t_ctrl64_io.spice\n"
+            f".include cells/tac8t_core64{suffix}.spice\n.include cells/tac8t_macro64{suffix}.spice\n"
+            "\n* MACRO WITH ITS DOUT PIN LOADS\n"
+            f"xmacro clk men wen rst_n a5 a4 a3 a2 a1 a0\n+ {pins}\n+ {dout} vdd 0 tac8t_macro64{suffix}\n\n"
+            f"{loads}\n")

@@ -1,5 +1,5 @@
 """Types out the regular levels tac8t_column.spice, tac8t_core.spice, tac8t_macro.spice,
-tac8t_column64.spice and tac8t_decoder64.spice."""
+tac8t_column64.spice, tac8t_decoder64.spice, tac8t_core64.spice and tac8t_macro64.spice."""
 
 from pathlib import Path
 
@@ -108,7 +108,75 @@ def decoder64():
     for k in range(rows):
         b = k // ROWS
         lines.append(f"xrow{k} pl{k % 4} ph{(k // 4) % 4} ren{b} wwl_en{b} rwl{k} wwl{k} vdd vss tac8t_row_driver")
+    lines += ["", "* PREDECODE WIRES, estimated (cells/tac8t_wires64.spice)"]
+    for line in [f"pl{i}" for i in range(4)] + [f"ph{i}" for i in range(4)]:
+        lines.append(f"xw{line} {line} tac8t_wire_decode")
     lines += [".ends tac8t_decoder64", ""]
+    return "\n".join(lines)
+
+
+CONTROL64_OUTPUTS = ["men_q", "read_q", "write_q"] + [f"aq{i}" for i in reversed(range(6))] + \
+    [f"dq{j}" for j in reversed(range(BITS))]
+
+
+# Columns held as transistors in the read and power benches of tac8t_64 (design review R34): column
+# 0 holds a 0 against sixty-three leaking cells, column 15 reads the 1. The rest are loads.
+CRITICAL64 = (0, 15)
+
+
+def core64(name="tac8t_core64", loads=False):
+    """The core of tac8t_64: buffers, timing, the 64-word decoder, sixteen 64-row columns and the
+    output registers, with the estimated wires of its undrawn periphery. With loads, only the
+    critical columns are 64-row columns and the others their loads."""
+    rows = BLOCKS * ROWS
+    inputs = " ".join(f"{name}_in" for name in CONTROL64_OUTPUTS)
+    dout = " ".join(f"q{j}" for j in reversed(range(BITS)))
+    rwl = " ".join(f"rwl{k}" for k in range(rows))
+    wwl = " ".join(f"wwl{k}" for k in range(rows))
+    ren = " ".join(f"ren{b}" for b in range(BLOCKS))
+    lines = [NOTE,
+             f".subckt {name} clk {inputs} open {dout} vdd vss",
+             "", "* CONTROL BUFFERS"]
+    for name in CONTROL64_OUTPUTS:
+        lines.append(f"xbuf_{name} {name}_in {name} vdd vss tac8t_ctrl_buffer")
+    lines += ["", "* TIMING",
+              "xtiming clk men_q read_q write_q pre_w_n pre_r_n rbl_clamp wd_en rwl_en wwl_en sen open rep_near rep_far vdd vss tac8t_timing64",
+              "xwrep rep_near rep_far tac8t_wire_replica",
+              "", "* DECODER",
+              f"xdec vdd vss aq5 aq4 aq3 aq2 aq1 aq0 rwl_en wwl_en {rwl} {wwl} {ren} tac8t_decoder64",
+              "", "* COLUMNS"]
+    for j in range(BITS):
+        column = "tac8t_column64_load" if loads and j not in CRITICAL64 else "tac8t_column64"
+        lines.append(f"xcol{j} vdd vss wbl{j} wblb{j} grbl{j} {rwl} {wwl} pre_w_n pre_r_n rbl_clamp {ren} wd_en dq{j} gsout{j} {column}")
+    lines += ["", "* OUTPUT REGISTERS"]
+    for j in range(BITS):
+        lines.append(f"xout{j} gsout{j} sen q{j} vdd vss tac8t_out_reg")
+    lines += ["", "* WIRES, estimated (cells/tac8t_wires64.spice)"]
+    for line in ("pre_w_n", "pre_r_n", "rbl_clamp", "wd_en", "sen"):
+        lines.append(f"xw{line} {line} tac8t_wire_across64")
+    for b in range(BLOCKS):
+        lines.append(f"xwren{b} ren{b} tac8t_wire_block")
+    for k in range(rows):
+        lines.append(f"xwrwl{k} rwl{k} tac8t_wire_stub")
+        lines.append(f"xwwwl{k} wwl{k} tac8t_wire_stub")
+    lines += [f".ends {name}", ""]
+    return "\n".join(lines)
+
+
+def macro64(name="tac8t_macro64", core="tac8t_core64"):
+    addr = " ".join(f"a{i}" for i in reversed(range(6)))
+    din = " ".join(f"d{i}" for i in reversed(range(BITS)))
+    dout = " ".join(f"q{i}" for i in reversed(range(BITS)))
+    outputs = " ".join(CONTROL64_OUTPUTS)
+    lines = [NOTE,
+             f".subckt {name} clk men wen rst_n {addr} {din} {dout} vdd vss",
+             "", "* CONTROL",
+             f"xctrl open rst_n men wen {addr} {din} {outputs} vdd vss tac8t_ctrl64_io",
+             "", "* CORE",
+             f"xcore clk {outputs} open {dout} vdd vss {core}",
+             "", "* WIRE LOADS",
+             "xwopen open tac8t_wire_along64",
+             f".ends {name}", ""]
     return "\n".join(lines)
 
 
@@ -135,3 +203,7 @@ if __name__ == "__main__":
     (HERE / "tac8t_macro.spice").write_text(macro())
     (HERE / "tac8t_column64.spice").write_text(column64())
     (HERE / "tac8t_decoder64.spice").write_text(decoder64())
+    (HERE / "tac8t_core64.spice").write_text(core64())
+    (HERE / "tac8t_macro64.spice").write_text(macro64())
+    (HERE / "tac8t_core64_loads.spice").write_text(core64("tac8t_core64_loads", loads=True))
+    (HERE / "tac8t_macro64_loads.spice").write_text(macro64("tac8t_macro64_loads", "tac8t_core64_loads"))

@@ -25,12 +25,29 @@ def stdcells() -> Path:
     return path
 
 
+# tac8t_64 with --words 64: its own deck, macro level and routed six-bit control
+VARIANTS = {
+    16: (DECK, MACRO, "tac8t_ctrl_io", "tac8t_ctrl_gates"),
+    64: (ROOT / "benches" / "leakage64.sp", ROOT / "cells" / "tac8t_macro64.spice", "tac8t_ctrl64_io", "tac8t_ctrl64_gates"),
+}
+
+
+def configure(words: int) -> None:
+    global DECK, MACRO, CONTROL, GATES
+    if words not in VARIANTS:
+        raise BenchError(f"the macro has 16 or 64 words, not {words}")
+    DECK, MACRO, CONTROL, GATES = VARIANTS[words]
+
+
+CONTROL, GATES = VARIANTS[16][2:]
+
+
 def macro_with_gates(folder: Path) -> Path:
-    """tac8t_macro with the routed control in place of the co-simulated one."""
-    text, count = re.subn(r"(?m)^(xctrl .*) tac8t_ctrl_io$", r"\1 tac8t_ctrl_gates", MACRO.read_text())
+    """The macro level with the routed control in place of the co-simulated one."""
+    text, count = re.subn(rf"(?m)^(xctrl .*) {CONTROL}$", rf"\1 {GATES}", MACRO.read_text())
     if count != 1:
-        raise BenchError(f"{MACRO}: the control instance xctrl ... tac8t_ctrl_io was found {count} times")
-    path = folder / "tac8t_macro_gates.spice"
+        raise BenchError(f"{MACRO}: the control instance xctrl ... {CONTROL} was found {count} times")
+    path = folder / f"{MACRO.stem}_gates.spice"
     path.write_text(text)
     return path
 
@@ -57,8 +74,12 @@ def run_state(name: str, fill: int, folder: Path) -> dict[str, float]:
     return require(read_figures(text), ["per_bit_na", "rbl_mv", "unresolved_cells"])
 
 
-def main() -> int:
+def main(argv: list[str]) -> int:
     try:
+        if argv[1:] == ["--words", "64"]:
+            configure(64)
+        elif argv[1:]:
+            raise BenchError(f"usage: python3 -m tac8t.leakage_bench [--words 64], not {' '.join(argv[1:])}")
         for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
             if key not in os.environ:
                 raise BenchError(f"{key} is not set")
@@ -77,4 +98,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

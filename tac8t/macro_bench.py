@@ -74,9 +74,18 @@ def dout_record(folder):
 
 
 def main(argv: list[str]) -> int:
+    # tac8t_64's bench names its own list of reads: --expected FILE
+    expected = EXPECTED
+    if "--expected" in argv:
+        at = argv.index("--expected")
+        if at + 1 >= len(argv):
+            print("macro_bench: --expected needs a file", file=sys.stderr)
+            return 1
+        expected = Path(argv[at + 1])
+        argv = argv[:at] + argv[at + 2:]
     try:
         time, vdd, dout = dout_record(run_folder(argv))
-        correct, wake_wrong, address_wrong = score(time, dout, vdd, read_expected())
+        correct, wake_wrong, address_wrong = score(time, dout, vdd, read_expected(expected))
     except (RawFileError, MeasurementError, KeyError, OSError) as error:
         print(f"macro_bench: {error}", file=sys.stderr)
         return 1
