@@ -69,46 +69,62 @@ def transistor_read(folder: Path) -> tuple[float, float]:
         raise BenchError(f"read.sp in {folder}: {figures['unresolved_cells']:g} unresolved cells")
     return figures["access_ns"], margin
 
+# LOCAL COLUMN
+
+def corner() -> tuple[Path, float]:
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
+        if key not in os.environ:
+            raise BenchError(f"{key} is not set")
+    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+
+def volts(millivolts: float) -> str:
+    return f"{millivolts / 1000:.5f}"
+
+def swing_ns(vdd: float, current_ua: float, cap_ff: float, what: str) -> float:
+    slope = current_ua / cap_ff  # uA / fF is V / ns
+    if slope <= 0:
+        raise BenchError(f"{what} at the trip point")
+    return vdd / slope
+
+def local_column(top: Path, vdd: float) -> tuple[dict[str, float], float]:
+    found = {"vdd_v": vdd}
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    found.update(currents(top / "currents", currents_deck(header, [os.environ["SIGNOFF_NETLIST"]]), vdd))
+    print(f"ran currents.sp in {top / 'currents'}, exit status 0", flush=True)
+    rwl_level_mv = found.pop("rwl_level_mv")
+    found.pop("i_leak15_na")
+
+    # Timing chain and row driver into its wordline, on the drawn core alone
+    path = run_block("core_path", top / "core_path", ["timing_ns", "row_ns"],
+                     {"rwl_level": volts(rwl_level_mv)})
+    found["t_timing_ns"] = path["timing_ns"]
+    found["t_row_ns"] = path["row_ns"]
+
+    cap = run_block("rbl_cap", top / "rbl_cap", ["c_rbl_ff"], {
+        "v_trip": volts(found["v_trip_mv"]), "ramp": f"{CAP_RAMP_NS}n"})
+    found["c_rbl_ff"] = cap["c_rbl_ff"]
+    return found, rwl_level_mv
+
 # MODEL AGAINST THE READ
+
+FAILURES = (BenchError, ModelError, SetupError, RawFileError, MeasurementError, OSError, ValueError)
 
 def main() -> int:
     try:
-        for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
-            if key not in os.environ:
-                raise BenchError(f"{key} is not set")
-        top = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        top, vdd = corner()
+        found, rwl_level_mv = local_column(top, vdd)
 
-        found = {"vdd_v": vdd}
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        found.update(currents(top / "currents", currents_deck(header, [os.environ["SIGNOFF_NETLIST"]]), vdd))
-        print(f"ran currents.sp in {top / 'currents'}, exit status 0", flush=True)
-        rwl_level_mv = found.pop("rwl_level_mv")
-        found.pop("i_leak15_na")
-        v_trip = f"{found['v_trip_mv'] / 1000:.5f}"
-
-        # Timing chain and row driver into its wordline, on the drawn core alone
-        path = run_block("core_path", top / "core_path", ["timing_ns", "row_ns"],
-                         {"rwl_level": f"{rwl_level_mv / 1000:.5f}"})
-        found["t_timing_ns"] = path["timing_ns"]
-        found["t_row_ns"] = path["row_ns"]
-
-        cap = run_block("rbl_cap", top / "rbl_cap", ["c_rbl_ff"], {
-            "v_trip": v_trip, "ramp": f"{CAP_RAMP_NS}n"})
-        found["c_rbl_ff"] = cap["c_rbl_ff"]
-
-        # sense input falls at the column's slope at the trip (uA / fF is V / ns)
-        slope = (found["i_stack_ua"] - found["i_keeper_ua"]) / found["c_rbl_ff"]
-        if slope <= 0:
-            raise BenchError("the keeper is not weaker than the stack at the trip point")
+        # sense input falls at the column's slope at the trip
+        rbl_fall = swing_ns(vdd, found["i_stack_ua"] - found["i_keeper_ua"], found["c_rbl_ff"],
+                            "the keeper is not weaker than the stack")
         sense = run_block("sense", top / "sense", ["sense_ns"], {
-            "v_trip": v_trip, "rbl_fall": f"{vdd / slope:.5f}n"})
+            "v_trip": volts(found["v_trip_mv"]), "rbl_fall": f"{rbl_fall:.5f}n"})
         found["t_sense_ns"] = sense["sense_ns"]
 
         block = BlockFigures.from_figures(found)
         model = access_ns(block)
         read, read_margin = transistor_read(top / "read")
-    except (BenchError, ModelError, SetupError, RawFileError, MeasurementError, OSError, ValueError) as error:
+    except FAILURES as error:
         print(f"model.bench: {error}", file=sys.stderr)
         return 1
 
