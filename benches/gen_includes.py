@@ -41,14 +41,16 @@ def core_state(words):
 
 CORE_UNRESOLVED = NOTE + """
 * UNRESOLVED CELLS AT THE END OF THE RUN
+* A cell whose nodes are missing from the run counts as unresolved.
 .control
-let unresolved = 0
+let unresolved = 256
 foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let last = 0
     let split = v(xcore.xcol{$j}_xcell{$k}_q) - v(xcore.xcol{$j}_xcell{$k}_qb)
     let last = abs(split[length(split) - 1])
-    if last < 0.8 * vsup
-      let unresolved = unresolved + 1
+    if last >= 0.8 * vsup
+      let unresolved = unresolved - 1
     end
   end
 end
@@ -103,15 +105,18 @@ def save_cells():
 UNRESOLVED = NOTE + """
 * UNRESOLVED CELLS AT THE END OF THE RUN
 * A cell whose nodes are less than 0.8 VDD apart has not settled to a
-* state, and every figure of the run is then void.
+* state, and every figure of the run is then void. Every cell counts as
+* unresolved until its saved nodes show it settled, so that a cell whose
+* nodes are missing from the run is counted too.
 .control
-let unresolved = 0
+let unresolved = 256
 foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let last = 0
     let split = v(xmacro.xcore.xcol{$j}_xcell{$k}_q) - v(xmacro.xcore.xcol{$j}_xcell{$k}_qb)
     let last = abs(split[length(split) - 1])
-    if last < 0.8 * vsup
-      let unresolved = unresolved + 1
+    if last >= 0.8 * vsup
+      let unresolved = unresolved - 1
     end
   end
 end
@@ -124,7 +129,10 @@ echo "unresolved_cells = $&unresolved"
 # xcol3/xblk2/xcell5/q is xcol3.xblk2_xcell5_q.
 BLOCKS = 4
 WORDS64 = BLOCKS * ROWS
-PATTERNS64 = {"read": [0x7FFF] * (WORDS64 - 1) + [0x8000]}
+PATTERNS64 = {
+    "read": [0x7FFF] * (WORDS64 - 1) + [0x8000],
+    "setup": [0x0000] + [0x5555 if k % 2 == 0 else 0xAAAA for k in range(1, WORDS64 - 1)] + [0xFFFF],
+}
 
 
 def node64(j, word, name):
@@ -185,15 +193,17 @@ def save64_cells(columns=range(BITS)):
 def unresolved64(columns=range(BITS)):
     return NOTE + f"""
 * UNRESOLVED CELLS AT THE END OF THE RUN
+* A cell whose nodes are missing from the run counts as unresolved.
 .control
-let unresolved = 0
+let unresolved = {len(columns) * WORDS64}
 foreach j {' '.join(str(j) for j in columns)}
   foreach b 0 1 2 3
     foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let last = 0
       let split = v(xmacro.xcore.xcol{{$j}}.xblk{{$b}}_xcell{{$k}}_q) - v(xmacro.xcore.xcol{{$j}}.xblk{{$b}}_xcell{{$k}}_qb)
       let last = abs(split[length(split) - 1])
-      if last < 0.8 * vsup
-        let unresolved = unresolved + 1
+      if last >= 0.8 * vsup
+        let unresolved = unresolved - 1
       end
     end
   end
@@ -230,6 +240,8 @@ if __name__ == "__main__":
     (INC / "save_core_cells.inc").write_text(save_core_cells())
     (INC / "ic_read64.inc").write_text(initial64_state(PATTERNS64["read"], CRITICAL64))
     (INC / "ic_zeros64.inc").write_text(initial64_state([0] * WORDS64))
+    (INC / "ic_setup64_loads.inc").write_text(initial64_state(PATTERNS64["setup"], CRITICAL64))
+    (INC / "ic_zeros64_loads.inc").write_text(initial64_state([0] * WORDS64, CRITICAL64))
     (INC / "ic_fill64.inc").write_text(initial64_fill())
     (INC / "save_cells64.inc").write_text(save64_cells())
     (INC / "unresolved64.inc").write_text(unresolved64())

@@ -76,7 +76,12 @@ def cycles64(words=ENDS64):
             sequence.append(dict(op="write", addr=word, data=checkerboard(word) ^ flip))
         for word in words:
             sequence.append(dict(op="read", addr=word, expect=checkerboard(word) ^ flip, kind="checker"))
-    sequence += wake_cycles()
+    return sequence
+
+
+def address64_cycles():
+    """The walking address over all six bits. Word 0 starts at 0x0000."""
+    sequence = []
     for word in WALK64:
         sequence.append(dict(op="write", addr=word, data=0xFFFF))
     for word in (0,) + WALK64:
@@ -88,6 +93,12 @@ def cycles64(words=ENDS64):
 def read64_cycles():
     """Two reads of word 63, the far row of the block farthest from the global sense."""
     return [dict(op="read", addr=63), dict(op="read", addr=63)]
+
+
+def setup64_cycles():
+    """The setup cycles on words 0 and 63, the rows nearest and farthest from the global sense."""
+    far = {15: 63}
+    return [dict(cycle, addr=far.get(cycle["addr"], cycle["addr"])) for cycle in setup_cycles()]
 
 
 def setup_cycles():
@@ -215,6 +226,12 @@ if __name__ == "__main__":
     (INC / "macro64_expected.txt").write_text(expected(cycles64()))
     (INC / "macro64_all_stimulus.inc").write_text(stimulus(cycles64(range(64)), addr_bits=6))
     (INC / "macro64_all_expected.txt").write_text(expected(cycles64(range(64))))
+    (INC / "wake64_stimulus.inc").write_text(stimulus(wake_cycles(), addr_bits=6))
+    (INC / "wake64_expected.txt").write_text(expected(wake_cycles()))
+    (INC / "address64_stimulus.inc").write_text(stimulus(address64_cycles(), addr_bits=6))
+    (INC / "address64_expected.txt").write_text(expected(address64_cycles()))
+    (INC / "setup64_stimulus.inc").write_text(stimulus(setup64_cycles(), at_setup=True, addr_bits=6))
+    (INC / "setup64_expected.txt").write_text(expected(setup64_cycles()))
     (INC / "read64_stimulus.inc").write_text(stimulus(read64_cycles(), addr_bits=6))
     (INC / "power64_stimulus.inc").write_text(stimulus(power_cycles()[:6], addr_bits=6))
     (INC / "standby64_stimulus.inc").write_text(stimulus(standby_cycles(), addr_bits=6))

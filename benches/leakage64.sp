@@ -49,7 +49,10 @@ cq0 q0 0 10f
 
 * The internal nodes of off stacks settle through leakage alone, which takes microseconds, so the
 * current is averaged over the last 2 us of a 6 us hold.
-.tran 10n 6u
+* The operating point of the whole 64-word macro took over ten minutes of gmin stepping. Every
+* cell, output register and bitline is set by .ic and the rest of the periphery settles within the
+* first nanosecond, so the run starts from the initial conditions.
+.tran 0.1n 6u 0 10n uic
 
 .control
 set num_threads=1

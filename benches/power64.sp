@@ -20,7 +20,10 @@ rclk clk_s clk 50
 .include benches/inc/save_cells64.inc
 
 .option klu xtrtol=7
-.tran 0.5n {tstop}
+* The operating point of the whole 64-word macro took over ten minutes of gmin stepping. Every
+* cell, output register and bitline is set by .ic and the rest of the periphery settles within the
+* first nanosecond, so the run starts from the initial conditions.
+.tran 0.5n {tstop} uic
 
 .control
 set num_threads=1

@@ -154,6 +154,8 @@ def core64(name="tac8t_core64", loads=False):
     lines += ["", "* WIRES, estimated (cells/tac8t_wires64.spice)"]
     for line in ("pre_w_n", "pre_r_n", "rbl_clamp", "wd_en", "sen"):
         lines.append(f"xw{line} {line} tac8t_wire_across64")
+    for line in ("rwl_en", "wwl_en"):
+        lines.append(f"xw{line} {line} tac8t_wire_decode")
     for b in range(BLOCKS):
         lines.append(f"xwren{b} ren{b} tac8t_wire_block")
     for k in range(rows):

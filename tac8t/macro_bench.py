@@ -45,15 +45,16 @@ def sampled_word(time, dout, at, vdd):
     return word, undecided
 
 
-def tally(time, dout, vdd, reads):
-    """Correct bits of the checkerboard reads, and wrong bits of every other kind of read."""
+def tally(time, dout, vdd, reads, mask=0xFFFF):
+    """Correct bits of the checkerboard reads, and wrong bits of every other kind of read, over the
+    bits in mask."""
     correct = 0
     wrong_bits = {"wake": 0, "address": 0, "setup": 0}
     for at, kind, expect in reads:
         word, undecided = sampled_word(time, dout, at, vdd)
-        wrong = bin(((word ^ expect) | undecided) & 0xFFFF).count("1")
+        wrong = bin(((word ^ expect) | undecided) & mask).count("1")
         if kind == "checker":
-            correct += BITS - wrong
+            correct += bin(mask).count("1") - wrong
         elif kind in wrong_bits:
             wrong_bits[kind] += wrong
         else:
@@ -61,9 +62,9 @@ def tally(time, dout, vdd, reads):
     return correct, wrong_bits
 
 
-def score(time, dout, vdd, reads):
+def score(time, dout, vdd, reads, mask=0xFFFF):
     """Correct bits of the checkerboard reads, wrong bits of the wake and address reads."""
-    correct, wrong_bits = tally(time, dout, vdd, reads)
+    correct, wrong_bits = tally(time, dout, vdd, reads, mask)
     return correct, wrong_bits["wake"], wrong_bits["address"]
 
 
@@ -73,19 +74,34 @@ def dout_record(folder):
     return raw.scale, float(raw["clk"].max()), [raw[f"v(q{bit})"] for bit in range(BITS)]
 
 
-def main(argv: list[str]) -> int:
-    # tac8t_64's bench names its own list of reads: --expected FILE
-    expected = EXPECTED
+def bench_options(argv: list[str], expected: Path) -> tuple[list[str], Path, int]:
+    """--expected FILE names the bench's own list of reads; --bits 0,15 limits the score to the
+    columns that a critical-column bench of tac8t_64 holds as transistors."""
+    argv = list(argv)
+    mask = 0xFFFF
     if "--expected" in argv:
         at = argv.index("--expected")
         if at + 1 >= len(argv):
-            print("macro_bench: --expected needs a file", file=sys.stderr)
-            return 1
+            raise MeasurementError("--expected needs a file")
         expected = Path(argv[at + 1])
-        argv = argv[:at] + argv[at + 2:]
+        del argv[at:at + 2]
+    if "--bits" in argv:
+        at = argv.index("--bits")
+        try:
+            mask = sum(1 << int(bit) for bit in argv[at + 1].split(","))
+        except (IndexError, ValueError):
+            raise MeasurementError("--bits needs a list of bit numbers such as 0,15") from None
+        if not 0 < mask <= 0xFFFF:
+            raise MeasurementError("--bits names bits outside 0 to 15")
+        del argv[at:at + 2]
+    return argv, expected, mask
+
+
+def main(argv: list[str]) -> int:
     try:
+        argv, expected, mask = bench_options(argv, EXPECTED)
         time, vdd, dout = dout_record(run_folder(argv))
-        correct, wake_wrong, address_wrong = score(time, dout, vdd, read_expected(expected))
+        correct, wake_wrong, address_wrong = score(time, dout, vdd, read_expected(expected), mask)
     except (RawFileError, MeasurementError, KeyError, OSError) as error:
         print(f"macro_bench: {error}", file=sys.stderr)
         return 1

@@ -4,12 +4,38 @@ import re
 import sys
 from pathlib import Path
 
-from .kit import SetupError
-from .margins import rbl_margin
+from .kit import SetupError, run_ngspice
+from .margins import current_at, rbl_margin, sense_trip
 from .rawfile import RawFileError, read_raw, run_folder
 from .read_bench import SCHEMATIC_CELLS, run_header
 from .snm import MeasurementError
-from .trip import currents, currents_deck
+from .trip import ROOT, currents, currents_deck
+
+GLOBAL_DECK = ROOT / "benches" / "model" / "global_currents.sp"
+GLOBAL_CELLS = [ROOT / "cells" / "tac8t_local_pd.spice", ROOT / "cells" / "tac8t_global_sense.spice"]
+
+
+def global_currents(folder: Path, header: str, vdd: float) -> dict[str, float]:
+    """Global trip, the footed pull-down and the global keeper at it, and four off pull-downs at a
+    precharged GRBL, from the model's DC deck on the schematic cells."""
+    try:
+        run_ngspice(folder, currents_deck(header, GLOBAL_CELLS, GLOBAL_DECK))
+    except SetupError as error:
+        raise MeasurementError(f"global_currents.sp: {error}") from None
+    sweep = read_raw(folder / "global_currents.raw")
+    grbl = sweep["v(grbl)"]
+    if abs(float(grbl.max()) - vdd) > 2e-3:
+        raise MeasurementError(f"global_currents.sp in {folder}: the sweep ends at {grbl.max():g} V, not at VDD {vdd:g} V")
+    trip = sense_trip(grbl, sweep["v(gsout)"], vdd)
+    figures = {
+        "v_trip_mv": trip * 1e3,
+        "i_pd_ua": current_at(grbl, sweep["i(i_pd)"], trip) * 1e6,
+        "i_keeper_ua": current_at(grbl, sweep["i(i_gkeeper)"], trip) * 1e6,
+        "i_leak4_na": float(sweep["i(i_leak)"][-1]) * 1e9,
+    }
+    if min(figures.values()) <= 0:
+        raise MeasurementError(f"global_currents.sp in {folder}: a current or the trip has the wrong sign ({figures})")
+    return figures
 
 def margins(folder: Path) -> dict[str, float]:
     header = run_header(folder)
@@ -18,9 +44,9 @@ def margins(folder: Path) -> dict[str, float]:
         raise MeasurementError(f"{folder / 'run.sp'}: no '.param vdd=' in the corner header")
     vdd = float(found.group(1))
 
-    # The global skewed inverter has the local one's devices, so one DC sweep gives both trips.
     local = currents(folder / "currents", currents_deck(header, SCHEMATIC_CELLS), vdd)
-    trip = local["v_trip_mv"] / 1e3
+    glob = global_currents(folder / "global_currents", header, vdd)
+    trips = {"local": local["v_trip_mv"] / 1e3, "global": glob["v_trip_mv"] / 1e3}
 
     hold = read_raw(folder / "rbl_hold.raw")
     worst = {}
@@ -30,17 +56,23 @@ def margins(folder: Path) -> dict[str, float]:
             raise MeasurementError(f"rbl_hold.raw holds no {stage} bitline")
         for name in names:
             try:
-                value = rbl_margin(hold.scale, hold[name], hold["sen"], trip, vdd)
+                value = rbl_margin(hold.scale, hold[name], hold["sen"], trips[stage], vdd)
             except MeasurementError as error:
                 raise MeasurementError(f"rbl_hold.raw, {name}: {error}") from None
             worst[stage] = min(worst.get(stage, value), value)
     return {
-        "sense_trip_mv": trip * 1e3,
+        "sense_trip_mv": local["v_trip_mv"],
+        "global_trip_mv": glob["v_trip_mv"],
         "local_margin_mv": worst["local"] * 1e3,
         "global_margin_mv": worst["global"] * 1e3,
         "rbl_margin_mv": min(worst.values()) * 1e3,
         "local_keeper_stack_pct": 100 * local["i_keeper_ua"] / local["i_stack_ua"],
         "local_keeper_leak_ratio": local["i_keeper_ua"] * 1e3 / local["i_leak15_na"],
+        "global_pd_ua": glob["i_pd_ua"],
+        "global_keeper_ua": glob["i_keeper_ua"],
+        "global_leak4_na": glob["i_leak4_na"],
+        "global_keeper_pd_pct": 100 * glob["i_keeper_ua"] / glob["i_pd_ua"],
+        "global_keeper_leak_ratio": glob["i_keeper_ua"] * 1e3 / glob["i_leak4_na"],
     }
 
 

@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CURRENTS_DECK = ROOT / "benches" / "model" / "currents.sp"
 
 
-def currents_deck(header: str, netlists: list) -> str:
-    title, body = CURRENTS_DECK.read_text().split("\n", 1)
+def currents_deck(header: str, netlists: list, deck: Path = CURRENTS_DECK) -> str:
+    title, body = deck.read_text().split("\n", 1)
     includes = "\n".join(f".include {path}" for path in netlists)
     return f"{title}\n{header}\n{includes}\n{body}"
 

@@ -1,0 +1,33 @@
+tac8t_64 macro: the walking address over six bits, on the critical columns
+
+* CONTROL LOGIC
+.model tac8t_ctrl_sim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/tac8t_ctrl64"] delay={ctrl_latch_delay})
+
+.csparam vsup={vdd}
+
+* SUPPLY, CLOCK AND PINS
+vdd vdd 0 {vdd}
+vclk clk_s 0 pulse(0 {vdd} 4.95n 100p 100p 12.4n 25n)
+rclk clk_s clk 50
+.include benches/inc/address64_stimulus.inc
+
+.include benches/inc/dut64_loads.inc
+
+.include benches/inc/ic_zeros64_loads.inc
+
+.save v(clk) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8)
+.save v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+.include benches/inc/save_cells64_loads.inc
+
+.option klu xtrtol=5
+.tran 0.5n {tstop}
+
+.control
+set num_threads=1
+run
+let clk = v(clk)
+write dout.raw clk v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.endc
+
+.include benches/inc/unresolved64_loads.inc
+.end

@@ -1,0 +1,41 @@
+tac8t_64 setup: one read after idle, two writes and two reads, every pin moving at its stated setup time
+
+* CONTROL LOGIC
+.model tac8t_ctrl_sim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/tac8t_ctrl64"] delay={ctrl_latch_delay})
+
+* Setup bridges: every pin takes its longest routed path and OPEN the
+* earliest branch of the clock tree.
+.param ctrl_bridges=1
+
+.csparam vsup={vdd}
+
+* SUPPLY, CLOCK AND PINS
+vdd vdd 0 {vdd}
+vclk clk_s 0 pulse(0 {vdd} 4.95n 100p 100p 12.4n 25n)
+rclk clk_s clk 50
+.include benches/inc/setup64_stimulus.inc
+
+.include benches/inc/dut64_loads.inc
+
+.include benches/inc/ic_setup64_loads.inc
+
+.save v(clk) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8)
+.save v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+.include benches/inc/save_cells64_loads.inc
+
+* A pin that reaches the control shortly before OPEN falls can be lost
+* when ngspice steps back over the bridge's event, which d_cosim cannot
+* undo. The short step keeps the bridge crossings exact and the steps
+* back small.
+.option klu xtrtol=5
+.tran 0.05n {tstop}
+
+.control
+set num_threads=1
+run
+let clk = v(clk)
+write dout.raw clk v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.endc
+
+.include benches/inc/unresolved64_loads.inc
+.end
