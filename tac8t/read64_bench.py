@@ -22,7 +22,13 @@ def global_currents(folder: Path, header: str, vdd: float) -> dict[str, float]:
         run_ngspice(folder, currents_deck(header, GLOBAL_CELLS, GLOBAL_DECK))
     except SetupError as error:
         raise MeasurementError(f"global_currents.sp: {error}") from None
-    sweep = read_raw(folder / "global_currents.raw")
+    return global_figures(folder / "global_currents.raw", vdd)
+
+
+def global_figures(path: Path, vdd: float) -> dict[str, float]:
+    """The figures of global_currents() from the deck's raw file."""
+    folder = path.parent
+    sweep = read_raw(path)
     grbl = sweep["v(grbl)"]
     if abs(float(grbl.max()) - vdd) > 2e-3:
         raise MeasurementError(f"global_currents.sp in {folder}: the sweep ends at {grbl.max():g} V, not at VDD {vdd:g} V")
@@ -37,6 +43,7 @@ def global_currents(folder: Path, header: str, vdd: float) -> dict[str, float]:
         raise MeasurementError(f"global_currents.sp in {folder}: a current or the trip has the wrong sign ({figures})")
     return figures
 
+
 def margins(folder: Path) -> dict[str, float]:
     header = run_header(folder)
     found = re.search(r"^\.param vdd=(\S+)$", header, re.M)
@@ -47,19 +54,7 @@ def margins(folder: Path) -> dict[str, float]:
     local = currents(folder / "currents", currents_deck(header, SCHEMATIC_CELLS), vdd)
     glob = global_currents(folder / "global_currents", header, vdd)
     trips = {"local": local["v_trip_mv"] / 1e3, "global": glob["v_trip_mv"] / 1e3}
-
-    hold = read_raw(folder / "rbl_hold.raw")
-    worst = {}
-    for stage in ("local", "global"):
-        names = [name for name in hold.names if re.fullmatch(rf"(v\()?{stage}\d+\)?", name)]
-        if not names:
-            raise MeasurementError(f"rbl_hold.raw holds no {stage} bitline")
-        for name in names:
-            try:
-                value = rbl_margin(hold.scale, hold[name], hold["sen"], trips[stage], vdd)
-            except MeasurementError as error:
-                raise MeasurementError(f"rbl_hold.raw, {name}: {error}") from None
-            worst[stage] = min(worst.get(stage, value), value)
+    worst = stage_margins(folder / "rbl_hold.raw", trips, vdd)
     return {
         "sense_trip_mv": local["v_trip_mv"],
         "global_trip_mv": glob["v_trip_mv"],
@@ -74,6 +69,23 @@ def margins(folder: Path) -> dict[str, float]:
         "global_keeper_pd_pct": 100 * glob["i_keeper_ua"] / glob["i_pd_ua"],
         "global_keeper_leak_ratio": glob["i_keeper_ua"] * 1e3 / glob["i_leak4_na"],
     }
+
+
+def stage_margins(path: Path, trips: dict[str, float], vdd: float) -> dict[str, float]:
+    """The worst margin (V) of the local and of the global bitlines, each against its own trip."""
+    hold = read_raw(path)
+    worst = {}
+    for stage in ("local", "global"):
+        names = [name for name in hold.names if re.fullmatch(rf"(v\()?{stage}\d+\)?", name)]
+        if not names:
+            raise MeasurementError(f"{path.name} holds no {stage} bitline")
+        for name in names:
+            try:
+                value = rbl_margin(hold.scale, hold[name], hold["sen"], trips[stage], vdd)
+            except MeasurementError as error:
+                raise MeasurementError(f"{path.name}, {name}: {error}") from None
+            worst[stage] = min(worst.get(stage, value), value)
+    return worst
 
 
 def main(argv: list[str]) -> int:
