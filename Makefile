@@ -11,7 +11,7 @@ SIM_CORNER = $(patsubst mos_%,%,$(CORNER))
 AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SIM = signoff sim signoff/tac8t.toml
 
-.PHONY: all ctrl ctrl64 logic64 flow64 decoder64 gds extracted generate snm write read macro leakage power column column64 flat64 write_samples layout rules crossings logic model stack_match setup_hold clock pytest signoff test clean
+.PHONY: all ctrl ctrl64 logic64 flow64 decoder64 function64 checkerboard64 gds extracted generate snm write read macro leakage power column column64 flat64 write_samples layout rules crossings logic model stack_match setup_hold clock pytest signoff test clean
 
 all: ctrl
 
@@ -116,6 +116,16 @@ flow64:
 # The row decoder of tac8t_64 over all sixty-four addresses at every corner (design review R36)
 decoder64:
 	signoff sim benches/decoder64.toml decoder64 --corner tt,ss,ff,sf,fs --out build/decoder64
+
+# TAC8T_64 FUNCTION OUTSIDE CI
+# The function pattern of tac8t_64 (both ends of every local block) and its walking address at
+# every corner, and the checkerboard over all sixty-four words at the typical corner
+function64: ctrl64 gds
+	signoff sim signoff/tac8t_64.toml macro --corner tt,ss,ff,sf,fs --out build/function64
+	signoff sim signoff/tac8t_64.toml address --corner tt,ss,ff,sf,fs --out build/address64
+
+checkerboard64: ctrl64 gds
+	signoff sim benches/checkerboard64.toml checkerboard --corner tt --out build/checkerboard64
 
 # The same testbench and reset test on the six-bit control of tac8t_64
 logic64:

@@ -88,7 +88,9 @@ def bench_options(argv: list[str], expected: Path) -> tuple[list[str], Path, int
     if "--bits" in argv:
         at = argv.index("--bits")
         try:
-            mask = sum(1 << int(bit) for bit in argv[at + 1].split(","))
+            mask = 0
+            for bit in argv[at + 1].split(","):
+                mask |= 1 << int(bit)
         except (IndexError, ValueError):
             raise MeasurementError("--bits needs a list of bit numbers such as 0,15") from None
         if not 0 < mask <= 0xFFFF:
