@@ -11,7 +11,7 @@ SIM_CORNER = $(patsubst mos_%,%,$(CORNER))
 AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SIM = signoff sim signoff/tac8t.toml
 
-.PHONY: all ctrl ctrl64 logic64 flow64 decoder64 function64 checkerboard64 gds extracted generate snm write read macro leakage power column column64 flat64 write_samples layout rules crossings logic model stack_match setup_hold clock pytest signoff test clean
+.PHONY: all ctrl ctrl64 logic64 flow64 decoder64 function64 checkerboard64 gds extracted generate snm write read macro leakage power column column64 flat64 write_samples layout rules crossings logic model stack_match setup_hold setup_hold64 clock pytest signoff test clean
 
 all: ctrl
 
@@ -145,6 +145,11 @@ stack_match:
 setup_hold: ctrl gds
 	SETUP_HOLD_JOBS=2 signoff sim benches/setup_hold.toml setup_hold --corner ss,sf,fs,ff --out build/setup_hold
 
+# The same sweep on tac8t_64's critical-column level at ss and ff. signoff takes one corner at a
+# time (-j 1), so the two ngspice runs of each corner are the only ones.
+setup_hold64: ctrl64 gds
+	SETUP_HOLD_JOBS=2 signoff sim benches/setup_hold64.toml setup_hold --corner ss,ff -j 1 --out build/setup_hold64
+
 # SHORTEST CLK HIGH AND LOW TIMES ON THE DRAWN CORE AT SS 1.0 V -40 C, TT AND FF, OUTSIDE CI
 clock: ctrl gds
 	signoff sim benches/clock.toml clock --corner ss,tt,ff --out build/clock
@@ -153,11 +158,18 @@ clock: ctrl gds
 pytest: ctrl
 	$(PYTHON) -m pytest -q
 
-signoff: ctrl gds
-	signoff run signoff/tac8t_column.toml
-	signoff run signoff/tac8t_core.toml
-	signoff run signoff/tac8t_column64.toml
-	signoff run signoff/tac8t.toml
+# tac8t_64 runs beside the others on three cores, since its function run is the longest single
+# job; its report follows theirs.
+signoff: ctrl ctrl64 gds
+	@mkdir -p build; \
+	signoff run signoff/tac8t_64.toml -j 3 > build/signoff_tac8t_64.log 2>&1 & wide=$$!; \
+	status=0; \
+	for config in tac8t_column tac8t_core tac8t_column64 tac8t; do \
+	  signoff run signoff/$$config.toml -j 5 || status=1; \
+	done; \
+	wait $$wide || status=1; \
+	cat build/signoff_tac8t_64.log; \
+	exit $$status
 
 test: pytest signoff
 
