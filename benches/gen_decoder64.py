@@ -69,7 +69,9 @@ def deck() -> str:
     saves = " ".join(f"v(rwl{k}) v(wwl{k})" for k in range(WORDS)) + " " + " ".join(f"v(ren{b})" for b in range(BLOCKS))
     lines += [
         "",
-        f".tran 0.05n {WORDS * PERIOD:g}n",
+        "* The lines are judged settled, 3.5 ns after the enables rise, so the step may grow to",
+        "* 0.5 ns between the sources' edges.",
+        f".tran 0.05n {WORDS * PERIOD:g}n 0 0.5n",
         ".control",
         "set num_threads=1",
         "run",

@@ -90,6 +90,11 @@ def address64_cycles():
     return sequence
 
 
+def write64_cycles():
+    """The write cycles on word 63, the far row of the block farthest from the global sense."""
+    return [dict(cycle, addr=63) for cycle in write_cycles()]
+
+
 def read64_cycles():
     """Two reads of word 63, the far row of the block farthest from the global sense."""
     return [dict(op="read", addr=63), dict(op="read", addr=63)]
@@ -232,6 +237,7 @@ if __name__ == "__main__":
     (INC / "address64_expected.txt").write_text(expected(address64_cycles()))
     (INC / "setup64_stimulus.inc").write_text(stimulus(setup64_cycles(), at_setup=True, addr_bits=6))
     (INC / "setup64_expected.txt").write_text(expected(setup64_cycles()))
+    (INC / "write64_stimulus.inc").write_text(stimulus(write64_cycles(), addr_bits=6))
     (INC / "read64_stimulus.inc").write_text(stimulus(read64_cycles(), addr_bits=6))
     (INC / "power64_stimulus.inc").write_text(stimulus(power_cycles()[:6], addr_bits=6))
     (INC / "standby64_stimulus.inc").write_text(stimulus(standby_cycles(), addr_bits=6))
