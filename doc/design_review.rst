@@ -260,6 +260,29 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - ``signoff/tac8t_core.toml``: DRC, LVS and row core_read_access at tt, ss and ff, both
        temperature ends. In ``signoff/tac8t.toml`` read_access and rbl_margin are labelled
        extracted, and the layout faults rbl_via and rwl15_strap fail through the core.
+   * - R33
+     - After idle every local bitline is clamped, every local sense output high and every local
+       pull-down on, so the global bitline restores only after the local chain (about 0.8 ns
+       at ss) and a stored 0 could read 1.
+     - Serious
+     - Each local pull-down has a series footer gated by its block's read enable (off in idle,
+       precharge and writes), drawn in tac8t_local_pd; the global precharge is 2 x 1.0 um, and
+       the 64-word timing chain drives PRE_R_N and RBL_CLAMP through a second inverter pair.
+     - Rows wake_read and setup_read_write of ``signoff/tac8t_64.toml`` at every corner, 0 wrong
+       bits. The global precharge restores GRBL from VSS in 0.72 ns at ss 1.0 V -40 C (read bench
+       of tac8t_64, extracted columns), more than the plan's 0.5 ns, since GRBL carries 67 fF;
+       the 3.0 ns MEN setup covers it.
+   * - R34
+     - The 64-word macro holds about 11,000 devices, so whole-macro read, margin, leakage and
+       power runs at every corner would take CI to about an hour.
+     - Moderate
+     - The read, wake, walking-address, setup and write timing benches of tac8t_64 hold columns
+       0 and 15 as extracted 64-row columns and the other fourteen as loads
+       (cells/tac8t_column64_load.spice); the function, power and leakage rows run the whole
+       macro at their one corner, starting from their initial conditions.
+     - CPU time of ``signoff run signoff/tac8t_64.toml``, stated in the closing note of the
+       issue: a read run takes about 1.3 CPU-minutes, the whole-macro function run at tt 32.
+       The sum is above the plan's budget (see the README's CI section).
    * - R35
      - Once the core is listed with its layout, every macro bench simulates its flat extraction,
        so a fault that rebuilds only the column would leave the core unchanged and pass.
@@ -269,17 +292,16 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - Faults rbl_via and keeper_wide (build: column script, then core script), and fault
        rwl15_strap (the strap from row driver 15 to RWL15 left out), which fails LVS in
        ``signoff/tac8t_core.toml`` and read_access in ``signoff/tac8t.toml``.
-   * - R33
-     - After idle every local bitline is clamped, every local sense output high and every local
-       pull-down on, so the global bitline restores only after the local chain (about 0.8 ns
-       at ss) and a stored 0 could read 1.
+   * - R36
+     - The 64-word function row cannot see a block-address fault: words 0, 16, 32 and 48 hold
+       the same checkerboard word, so a stuck ADDR[4] or two blocks firing together leave 256 of
+       256.
      - Serious
-     - Each local pull-down has a series footer gated by its block's read enable (off in idle,
-       precharge and writes), drawn in tac8t_local_pd; the global precharge is 2 x 1.0 um.
-     - Built in the drawn 64-row column (``signoff/tac8t_column64.toml``, whose bench holds the
-       other blocks' footers off and reads a 1 through the footer in 0.485 ns at ff). The rows
-       wake_read and the setup row of tac8t_64 are not built yet (tac8t_64 in
-       ``signoff/pending``).
+     - A decoder bench that walks all sixty-four addresses and counts wrong or extra wordlines
+       and block enables; a walking-address pass over all six bits through the whole read path.
+     - Rows decoder_wrong_lines and decoder_extra_lines of ``signoff/tac8t_64.toml`` at every
+       corner (0 and 0; 1 and 1 on a copy with row 17 on block 0's enable, ``make decoder64``),
+       and address_read at tt in CI and at every corner in ``make function64``.
    * - R37
      - Reading a stored 0 leaves the pull-downs off and leaking; the plan expected the global
        bitline to fall past the trip without its keeper once a read is held open, which no
@@ -289,15 +311,14 @@ covers it. A finding whose part is not built yet says so, and its part stands in
        margin after 2.5 us and at the end, each an own row; a copy without the global keeper is
        a planted case.
      - Rows column64_local_static_margin, column64_global_static_margin,
-       column64_local_hold_margin and column64_global_hold_margin. The case did not hold on the
-       drawn column: without its keeper the global bitline still stood 454.7 mV above the trip
-       after 50 us at ff 1.32 V 125 C, because the footers stack the pull-downs' leakage and the
-       off precharge leaks more. The planted case global_keeper_missing stays in as a listed
-       miss in ``signoff/pending``.
+       column64_local_hold_margin and column64_global_hold_margin. At ff the case did not hold:
+       without its keeper the global bitline still stood 454.7 mV above the trip after 50 us,
+       because the off precharge leaks more than the footed pull-downs. At fs it holds (R38).
    * - R38
      - The column64 static and hold rows ran at ff alone, and the copy without the global
-       keeper had been tried at ff, sf 1.32 V and sf 1.0 V, the corners that favour the PMOS. At fs (fast NMOS, slow PMOS) the selected block's footed pull-down and the idle
-       clamp outleak the off global precharge: without its keeper the global bitline of a
+       keeper had been tried at ff, sf 1.32 V and sf 1.0 V, the corners that favour the PMOS.
+       At fs (fast NMOS, slow PMOS) the selected block's footed pull-down and the idle clamp
+       outleak the off global precharge: without its keeper the global bitline of a
        stored 0 crosses the trip after 9.9 us of a held read, and a tac8t_64 without it would
        pass CI and read a held 0 as 1.
      - Serious
@@ -307,14 +328,3 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - Row column64_global_hold_margin at fs and the planted case global_keeper_missing, caught
        there at -610.9 mV (625.8 mV on the unpatched column; at ff the copy still holds 454.7
        mV), ``signoff run signoff/tac8t_column64.toml``, 2026-12-26, extracted 64-row column.
-   * - R36
-     - The 64-word function row cannot see a block-address fault: words 0, 16, 32 and 48 hold
-       the same checkerboard word, so a stuck ADDR[4] or two blocks firing together leave 256 of
-       256.
-     - Serious
-     - A decoder bench that walks all sixty-four addresses and counts wrong or extra wordlines
-       and block enables; a walking-address pass in the 64-word function bench.
-     - ``make decoder64`` (benches/decoder64.toml): 0 wrong and 0 extra lines at all five
-       corners on the schematic decoder, and 1 and 1 on a copy with row 17 on block 0's enable.
-       The rows themselves, and the walking-address pass, wait for the configuration of tac8t_64
-       (``signoff/pending``).

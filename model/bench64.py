@@ -3,8 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
-from tac8t.margins import current_at, sense_trip
 from tac8t.rawfile import read_raw
+from tac8t.read64_bench import global_figures
 from tac8t.snm import MeasurementError
 
 from .bench import (CAP_RAMP_NS, DECKS, FAILURES, BenchError, build_deck, corner, local_column,
@@ -23,19 +23,8 @@ def half_current_level(gate, current) -> float:
 
 def global_currents(folder: Path, vdd: float) -> dict[str, float]:
     simulate("global_currents.sp", build_deck(DECKS / "global_currents.sp"), folder)
-    sweep = read_raw(folder / "global_currents.raw")
-    grbl = sweep["v(grbl)"]
-    if abs(float(grbl.max()) - vdd) > 2e-3:
-        raise MeasurementError(f"global_currents.sp in {folder}: the sweep ends at {grbl.max():g} V, not at VDD {vdd:g} V")
-
-    trip = sense_trip(grbl, sweep["v(gsout)"], vdd)
-    figures = {
-        "v_trip_g_mv": trip * 1e3,
-        "i_pd_ua": current_at(grbl, sweep["i(i_pd)"], trip) * 1e6,
-        "i_gkeeper_ua": current_at(grbl, sweep["i(i_gkeeper)"], trip) * 1e6,
-    }
-    if figures["i_pd_ua"] <= 0 or figures["i_gkeeper_ua"] <= 0:
-        raise MeasurementError(f"global_currents.sp in {folder}: pull-down or keeper current has the wrong sign")
+    found = global_figures(folder / "global_currents.raw", vdd)
+    figures = {"v_trip_g_mv": found["v_trip_mv"], "i_pd_ua": found["i_pd_ua"], "i_gkeeper_ua": found["i_keeper_ua"]}
 
     gate = read_raw(folder / "pd_gate.raw")
     try:

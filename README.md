@@ -79,9 +79,32 @@ signoff/tac8t_column64.toml` in the working tree on 2026-12-26.
 | flow_violations | 0 | 0 | | routed |
 | logic_power (reported) | | 75.1 uW | typical Liberty, 40 MHz | routed |
 
-The 64-word variant tac8t_64 is being built: its drawn 64-row column (four drawn 16-cell columns,
-each with a footed local pull-down onto a global read bitline, and the global sense) has its own
-configuration, signoff/tac8t_column64.toml:
+### tac8t_64, the 64-word variant
+
+tac8t_64 holds 64 words of 16 bits on a hierarchical read bitline: each column is four drawn
+16-cell columns, each with a footed local pull-down onto a global read bitline (GRBL), and the
+global sense, which has its own precharge, clamp, keeper and skewed inverter. ADDR has six bits,
+and ADDR[5:4] pick the local block. signoff/tac8t_64.toml judges the variant with its sixteen
+64-row columns extracted and its periphery from the schematic with estimated wires, since its
+core is not drawn yet (the read, wake, setup and write timing benches on the two critical
+columns, the function, leakage and power benches on the whole macro). Figures from `signoff run
+signoff/tac8t_64.toml` and its benches, 2026-12-26:
+
+| Row | Limit | Figure | Where | Netlist |
+|---|---|---|---|---|
+| read_access | at most 6 ns | 3.24 ns | ss 1.0 V -40 C | extracted columns, schematic periphery |
+| read_access_4ns (stretch) | at most 4 ns | 3.24 ns | ss 1.0 V -40 C | extracted columns, schematic periphery |
+| rbl_margin | at least 100 mV | 571 mV | ff 1.32 V 125 C, worse of local and global | extracted columns, schematic periphery |
+| leakage | at most 2 nA a bit | 0.76 nA | ff 1.32 V 27 C | whole macro, routed control |
+| leakage_hot (stretch) | at most 20 nA a bit | 18.8 nA | ff 1.32 V 125 C | whole macro, routed control |
+| power | at most 250 uW | 181.5 uW | tt 1.2 V | whole macro |
+| function_typical | 256 bits | 256 | tt 1.2 V 27 C | whole macro |
+| wake_read, setup_read_write (own rows) | 0 wrong bits | 0 | every corner | critical columns |
+| address_read, decoder rows (own rows) | 0 | 0 | tt, every corner | critical columns, schematic decoder |
+| keeper windows, local and global (own rows) | at most 25 %, at least 10 times | 22.2 %, 125 times; 7.2 %, 717 times | sf -40 C, ff and fs 125 C | schematic devices |
+| six-bit control: logic, reset, flow | 0, 0, no negative slack | 0, 0, 1.063 and 0.360 ns | Icarus, routed | RTL, routed |
+
+Its drawn 64-row column has its own configuration, signoff/tac8t_column64.toml:
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
@@ -98,9 +121,8 @@ Both planted cases of the column are caught: a local pull-down gated from its lo
 (column64_rbl_margin, -745 mV at ff) and the global keeper left out (column64_global_hold_margin,
 -611 mV at fs 1.32 V 125 C; at ff the copy still holds 455 mV, so the keeper is needed at fs).
 
-Its decoder, timing chain and macro benches are not built yet; its control, the same RTL with six
-address bits, passes the logic bench and reset test and routes clean in its own flow run. One
-column of tac8t_64, as drawn:
+The planted pull-down fault also fails rbl_margin of tac8t_64. One column of tac8t_64, as drawn,
+and the periphery around the sixteen of them:
 
 ```
    GRBL (Metal4) <----------------------------------------------+
@@ -112,6 +134,11 @@ column of tac8t_64, as drawn:
       |                                                         |
    global sense: precharge, clamp, keeper, skewed inverter --> GSOUT --> output register
    WBL/WBLB: one pair through all four blocks, their four write drivers enabled together
+
+   ADDR[5:0] -> tac8t_ctrl (ADDR_BITS = 6) -> 3 x predecoder -> 4 x block enable (REN0..3,
+   WWL enables) -> 64 x row driver -> RWL/WWL[63:0]
+   CLK -> tac8t_timing64 (tac8t_timing and drivers for PRE_R_N, RBL_CLAMP, PRE_W_N, WD_EN)
+   16 x 64-row column -> 16 x output register -> DOUT[15:0]
 ```
 
 The planted faults are caught in the same run: PU and PG exchanged (write_margin), the RBL via
@@ -177,16 +204,24 @@ mismatch, `make stack_match` the read stack against the 6T read path, `make setu
 and hold sweep at ss, sf, fs and ff, and `make clock` the shortest CLK high and low times at ss
 1.0 V -40 C, tt and ff.
 
+For tac8t_64, `make function64` runs its function pattern and its walking address at every
+corner, `make checkerboard64` the checkerboard and its inverse over all sixty-four words at tt (a
+long run, about 4 CPU-hours), `make decoder64` the decoder walk, `make logic64` and `make flow64`
+the six-bit control's testbench and flow, and `make column64` the 64-row column's bench. The
+results, failures too, are in doc/datasheet.md.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool of this machine, and `make test` ends with
 `signoff run signoff/tac8t_column.toml` (the drawn column, kind analog), `signoff run
 signoff/tac8t_core.toml` (the drawn core, kind analog), `signoff run
 signoff/tac8t_column64.toml` (the drawn 64-row column of tac8t_64, kind analog) and `signoff run
-signoff/tac8t.toml` (the macro, kind models). Only a verdict of SIGNOFF PASS is signed off. What
-is not met stands in `signoff/pending`, which CI prints: the missed stretch row leakage_hot, the
-crossing of passives against transistors that the capacitance-only extraction cannot show, and
-the rest of the 64-word variant, which is not built yet.
+signoff/tac8t.toml` (the macro, kind models), with `signoff run signoff/tac8t_64.toml` (the
+64-word variant, kind models) running beside them on three cores. Only a verdict of SIGNOFF PASS
+is signed off. What is not met stands in `signoff/pending`, which CI prints: the missed stretch
+row leakage_hot, the crossing of passives against transistors that the capacitance-only
+extraction cannot show, the undrawn core of tac8t_64, and the 10T variant, which is not built
+yet.
 
 ## Layout of the repository
 

@@ -19,7 +19,8 @@ transistor benches, and routed with the kit's stock OpenROAD flow.
 Each figure names the run that made it and says whether it comes from the model, the schematic
 or an extraction. "The sign-off run" is the whole run that `make test` ends with (`signoff run`
 on signoff/tac8t_column.toml, signoff/tac8t_core.toml and signoff/tac8t.toml), on a clean clone
-on 2026-12-25.
+on 2026-12-25. The 64-word variant tac8t_64 has a section of its own near the end, with the
+figures of its own runs.
 
 ## Ports
 
@@ -407,7 +408,114 @@ The core is large for 256 bits. The periphery and its straps take 63 % of it, be
 its own tracks and the row drivers, at a pair of cell rows each, need two columns with two
 buses. The bit cell (13.9 um2) also spends width on five diffusion strips side by side.
 
-## Drawn 64-row column of tac8t_64
+## tac8t_64, the 64-word variant
+
+tac8t_64 holds 64 words of 16 bits with the cell, write path and control of tac8t and a
+hierarchical read bitline. Each column is four drawn 16-cell local columns, whose skewed sense
+output turns on a footed local pull-down onto a global read bitline (GRBL) with its own
+precharge, idle clamp, keeper and skewed inverter, which feeds the output register. The address
+has six bits. ADDR[5:4] select the local block through a block enable that gates the timing
+chain's wordline enables into the block's sixteen row drivers and its sixteen footers.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ADDR | in | 6 | Word address; ADDR[5:4] select the local block |
+
+Every other port, the cycle and the stated setup and hold times are those of tac8t.
+
+The sixteen 64-row columns are drawn and simulated from their extraction. The periphery around
+them (control buffers, timing chain with its 64-word line drivers, decoder, output registers) is
+schematic with estimated wires (cells/tac8t_wires64.spice), and its core is not drawn yet. The
+timing chain is tac8t's (cells/tac8t_timing64.spice) with a second inverter pair on PRE_R_N,
+WD_EN, PRE_W_N and RBL_CLAMP, whose gate loads grow four to six times with the four local blocks
+and the global sense.
+
+### Results
+
+Figures from `signoff run signoff/tac8t_64.toml` and its benches on 2026-12-26 (extracted 64-row
+columns, schematic periphery). The read, wake, walking-address, setup and write timing benches
+hold columns 0 and 15 as transistors and the other fourteen as loads (design review R34); the
+function, leakage and power benches hold the whole macro.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| read_access | at most 6 ns | 3.24 ns | ss 1.0 V -40 C, row 63 of block 3 |
+| read_access_4ns (stretch) | at most 4 ns | 3.24 ns | ss 1.0 V -40 C |
+| rbl_margin | at least 100 mV | 571.4 mV (local), 574.6 mV (global) | ff 1.32 V 125 C, sixty-three cells holding 1 |
+| leakage | at most 2 nA a bit | 0.76 nA | ff 1.32 V 27 C, all ones, routed control |
+| leakage_hot (stretch) | at most 20 nA a bit | 18.8 nA | ff 1.32 V 125 C |
+| power | at most 250 uW | 181.5 uW (4.54 pJ a cycle) | tt 1.2 V, whole macro |
+| function_typical | 256 bits | 256 | tt, words 0, 15, 16, 31, 32, 47, 48, 63, whole macro |
+| wake_read (own row) | 0 wrong bits | 0 | every corner |
+| address_read (own row) | 0 wrong bits | 0 | tt, words 1, 2, 4, 8, 16, 32 against word 0 |
+| decoder_wrong_lines, decoder_extra_lines (own rows) | 0 | 0, 0 | every corner, all sixty-four addresses |
+| setup_read_write (own row) | 0 wrong bits | 0 | every corner, words 0 and 63 |
+| wwl_off_at_precharge (own row) | at most 100 mV | 0.57 mV | ss 1.0 V -40 C, WWL63 |
+| local_keeper_stack (own row) | at most 25 % | 22.2 % | sf 1.0 V -40 C |
+| local_keeper_leak (own row) | at least 10 times | 125 times | ff 1.32 V 125 C |
+| global_keeper_pd (own row) | at most 25 % | 7.2 % | sf 1.0 V -40 C |
+| global_keeper_leak (own row) | at least 10 times | 717 times | fs and ff, 1.32 V 125 C |
+| unresolved cells (own rows, every bench) | 0 | 0 | every corner |
+| logic_bench, logic_reset (six-bit control) | 0 | 0 of 500,059, 0 of 93 | Icarus |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0, 0 | 1.063 ns, 0.360 ns, 0 | six-bit control, routed |
+
+The read access at every corner, on the same run:
+
+| Corner | -40 C | 125 C |
+|---|---|---|
+| tt 1.2 V | 1.42 ns | 1.46 ns |
+| ss 1.0 V | 3.24 ns | 2.85 ns |
+| ff 1.32 V | 0.93 ns | 1.03 ns |
+| sf 1.0 V | 2.50 ns | 2.20 ns |
+| fs 1.0 V | 2.31 ns | 2.13 ns |
+
+At ss 1.0 V -40 C the read reaches RWL63 1.42 ns after the rising CLK edge, the local sense
+output 2.36 ns after it and the global one at 3.24 ns. The global stage takes 0.88 ns against
+the plan's 0.6 ns, mostly because GRBL carries 67 fF of extracted wire and gate (the plan assumed
+about 42 fF), a third of it coupling to PRE_W_N, and because the footed pull-down carries half its
+current only with its gate at about 0.8 VDD. The global precharge restores GRBL from VSS to 0.9
+VDD in 0.72 ns at ss -40 C, from PRE_R_N at mid-swing, against the plan's 0.5 ns. The 3.0 ns
+MEN setup covers it, which wake_read and setup_read_write hold at every corner.
+
+The pull-down fault (tests/faults/pd_from_rbl.patch, the local pull-down gated from the local
+bitline in the drawing and the schematic alike) fails rbl_margin of tac8t_64.
+
+### Area
+
+The 64-row column is 6.6 um wide and 207.3 um tall, 21.4 um2 a bit of column against 18.4 um2 for
+the 16-cell column. The core of tac8t_64 is not drawn. Taken with the 16-word core's periphery
+strips (74.8 um of row drivers and predecoders beside the array, 26 um of timing, output
+registers and buffers below it), it would measure about 180.4 x 233.3 um, 41 um2 a bit, against
+49.7 um2 for tac8t, 6.9 um2 for the kit's RM_IHPSG13_1P_256x16 and 28 um2 for RM_IHPSG13_2P_64x22
+(their LEF). The 64-word decoder is taller than the 16-word strip but no wider, so the estimate
+holds to the width of the strip.
+
+### Read-path model at 64 words
+
+The model adds the block enable and the global stage to the read path:
+
+t_access = t_timing + t_block + t_row + C_RBL (VDD - V_trip) / (I_stack - I_keeper) + t_local + C_GRBL (VDD - V_trip,g) / (I_pd - I_gkeeper) + t_global
+
+t_block is RWL_EN to the block's read enable into its real load, C_GRBL the extracted global
+bitline's capacitance, I_pd and I_gkeeper the footed pull-down and the global keeper at the
+global trip (DC deck), t_local the local sense from the trip to the pull-down's half-current gate
+level, and t_global the global sense into the output register. t_timing and t_row come from the
+16-word drawn core's path. `signoff sim benches/model64.toml model64` (model) against the read
+bench of the sign-off run (transistors):
+
+| Corner | Model | Transistors | Error |
+|---|---|---|---|
+| ss 1.0 V -40 C | 3.59 ns | 3.24 ns | +10.8 % |
+| ss 1.0 V 125 C | 3.17 ns | 2.85 ns | +11.2 % |
+| ff 1.32 V 125 C | 1.11 ns | 1.03 ns | +8.2 % |
+| sf 1.0 V 125 C | 2.40 ns | 2.20 ns | +9.0 % |
+| fs 1.0 V -40 C | 2.57 ns | 2.31 ns | +11.2 % |
+
+The model is 8 to 11 % slow at 64 words, where it is 3 to 5 % fast at 16. Its t_timing and t_row
+are the 16-word core's, where RWL_EN drives sixteen row drivers and drawn wire; in tac8t_64 it
+drives four block enables. This comparison is recorded here and is not a row.
+
+### Drawn 64-row column
 
 The 64-word variant tac8t_64 reads through a hierarchical read bitline. Its column is drawn by
 layout/tac8t_column64.py, which places the drawing of the 16-cell column (from its GDS, not a
@@ -466,13 +574,17 @@ The keeper is needed at fs, not at ff: at ff 1.32 V 125 C the same copy still ho
 above the trip, and 533.2 mV at sf 1.32 V 125 C, since at the corners that favour the PMOS the
 off global precharge leaks more than the footed pull-downs.
 
-Why a hierarchy: one flat read bitline of sixty-four schematic cells with the 16-cell column's
+### Why a hierarchy
+
+One flat read bitline of sixty-four schematic cells with the 16-cell column's
 precharge and sense (benches/study, `make flat64`) holds a stored 0 at ff 1.32 V 125 C with
 today's keeper (561.3 mV above the trip after a read held 2.5 us) and keeps its keeper window at
 22.2 % at sf 1.0 V -40 C, but reads a 1 in 2.32 ns from RWL to the sense output at ss 1.0 V
 -40 C, against 0.82 ns for the 16-cell column in the same deck; wider keepers only slow it (2.78
 ns at twice the width, 4.31 ns at four times, no read at eight times). The drawn hierarchy
 reaches the global sense output in 1.736 ns at ss on its extraction.
+
+### Control and decoder
 
 The control of tac8t_64 is the same RTL with ADDR_BITS = 6: its testbench and reset test (`make
 logic64`) give 0 failures in 500,059 checks and 0 unknown outputs in 93 checks. Its own flow run
@@ -491,9 +603,6 @@ loaded by sixteen cells' gates and the extracted column's wire, and counts the a
 or block enable below 0.9 VDD and any other above 0.1 VDD: 0 wrong and 0 extra lines at tt, ss,
 ff, sf and fs (build/decoder64, schematic decoder). With row 17 moved onto block 0's read enable
 in a copy the same bench counts 1 wrong and 1 extra line at tt.
-
-The timing chain of tac8t_64 and its macro benches are not built yet; tac8t_64 stands in
-signoff/pending.
 
 ## Plots
 
@@ -522,9 +631,9 @@ Everything that is not met stands in signoff/pending, which CI prints.
   leaks in the bench. It gates nothing.
 - The crossing of passives against transistors shows nothing while the extraction is
   capacitance at nominal wiring; it stays listed until the extraction follows the wiring corner.
-- The 64-word variant tac8t_64 is built as far as its drawn 64-row column, its six-bit control
-  (logic bench, reset test, flow run, co-simulation wrapper) and its row decoder; its timing
-  chain, model stage, macro benches and configuration are not.
+- The core of tac8t_64 is not drawn. Its periphery runs from the schematic with estimated
+  wires around the extracted 64-row columns, so its read rows stand on an undrawn periphery.
+- The 10T variant (tac10t_64 and its drawn column) is not built.
 - The hold time of ADDR, DIN and WEN is 0.1 ns until the control's flow is run with the drawn
   timing chain's OPEN latency (see Setup and hold).
 - The control's layout is the flow's and is not joined to the core's drawing.
