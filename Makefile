@@ -95,13 +95,15 @@ rules: gds
 
 # Shortest bench of each block where the ranges cross, outside CI
 DIAGONAL_OFF = ss_cold_low,ss_cold_high,ff_hot_low,sf_cold,fs_hot
-crossings: ctrl gds
+crossings: ctrl ctrl64 gds
 	signoff sim benches/crossings.toml snm --corner $(DIAGONAL_OFF) --out build/crossings/snm
 	signoff sim benches/crossings.toml write --corner $(DIAGONAL_OFF) --out build/crossings/write
 	signoff sim benches/crossings.toml column --out build/crossings/column
 	signoff sim benches/crossings.toml column64 --corner $(DIAGONAL_OFF) --out build/crossings/column64
 	signoff sim benches/crossings.toml write_timing --corner $(DIAGONAL_OFF) --out build/crossings/write_timing
 	signoff sim benches/crossings.toml read --corner ff_wcs,ss_bcs --out build/crossings/read
+	signoff sim benches/crossings.toml decoder64 --corner $(DIAGONAL_OFF) --out build/crossings/decoder64 -j 1
+	signoff sim benches/crossings.toml read64 --corner $(DIAGONAL_OFF),ff_wcs,ss_bcs --out build/crossings/read64 -j 1
 
 # CONTROL TESTBENCH AND RESET TEST IN ICARUS
 logic:
@@ -159,13 +161,14 @@ pytest: ctrl
 	$(PYTHON) -m pytest -q
 
 # tac8t_64 runs beside the others on three cores, since its function run is the longest single
-# job; its report follows theirs.
+# job; its report follows theirs. Each run ends with its wall and CPU time.
 signoff: ctrl ctrl64 gds
 	@mkdir -p build; \
-	signoff run signoff/tac8t_64.toml -j 3 > build/signoff_tac8t_64.log 2>&1 & wide=$$!; \
+	TIMEFORMAT="cpu: %R s wall, %U s user, %S s system"; \
+	{ time signoff run signoff/tac8t_64.toml -j 3; } > build/signoff_tac8t_64.log 2>&1 & wide=$$!; \
 	status=0; \
 	for config in tac8t_column tac8t_core tac8t_column64 tac8t; do \
-	  signoff run signoff/$$config.toml -j 5 || status=1; \
+	  time signoff run signoff/$$config.toml -j 5 || status=1; \
 	done; \
 	wait $$wide || status=1; \
 	cat build/signoff_tac8t_64.log; \
