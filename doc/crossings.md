@@ -117,3 +117,55 @@ the 100 mV bound of the own row wwl_off_at_precharge. The write times are 0.3 to
 than with the schematic periphery, from the drawn wordline enables and wordlines. No block
 stopped working or missed a row at any crossing, so no new row was added. The read crossings
 above predate the drawn core and were not rerun.
+
+
+## 64-word decoder and read path
+
+We ran the shortest benches of the new blocks of tac8t_64 at the crossings on 2026-12-26. The
+decoder figures are from the decoder's schematic with its estimated wires. The read figures are
+from the schematic periphery (timing drivers, decoder, block enables and output registers, with
+the wires estimated in cells/tac8t_wires64.spice) with the extracted 64-row columns in the macro.
+Both runs are in `make crossings`.
+
+`signoff sim benches/crossings.toml decoder64 --corner ss_cold_low,ss_cold_high,ff_hot_low,sf_cold,fs_hot
+--out build/crossings/decoder64 -j 1` walks all sixty-four addresses. A wrong line is an
+addressed wordline or block enable that is not driven high, and an extra line is one driven high
+without its address.
+
+| Crossing | Wrong lines | Extra lines |
+|---|---|---|
+| ss_cold_low | 0 | 0 |
+| ss_cold_high | 0 | 0 |
+| ff_hot_low | 0 | 0 |
+| sf_cold | 0 | 0 |
+| fs_hot | 0 | 0 |
+
+`signoff sim benches/crossings.toml read64 --corner
+ss_cold_low,ss_cold_high,ff_hot_low,sf_cold,fs_hot,ff_wcs,ss_bcs --out build/crossings/read64 -j 1`
+reads word 63, the far row of block 3. Column 15 reads a 1, timed from the rising CLK to its
+global sense output, and column 0 holds a 0 against sixty-three leaking cells on its local and
+global bitlines. The keeper ratios come from the bench's DC decks at the same corner.
+
+| Crossing | Access (ns) | Local margin (mV) | Global margin (mV) | Local keeper against stack | Global keeper against pull-down | Local keeper against leakage | Global keeper against leakage | Unresolved cells |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_low | 3.24 | 472.2 | 472.6 | 19.7 % | 6.2 % | 6.8 x 10^6 times | 1.8 x 10^7 times | 0 |
+| ss_cold_high | 1.38 | 615.9 | 615.8 | 15.6 % | 5.0 % | 4.7 x 10^6 times | 1.2 x 10^7 times | 0 |
+| ff_hot_low | 1.67 | 439.8 | 444.0 | 10.7 % | 3.7 % | 82 times | 448 times | 0 |
+| sf_cold | 2.50 | 434.9 | 435.1 | 22.2 % | 7.2 % | 3.7 x 10^6 times | 1.1 x 10^7 times | 0 |
+| fs_hot | 2.13 | 485.7 | 489.2 | 9.4 % | 3.2 % | 135 times | 717 times | 0 |
+| ff_wcs, 1.32 V 125 C | 1.03 | 571.4 | 574.6 | 9.5 % | 3.2 % | 125 times | 717 times | 0 |
+| ss_bcs, 1.0 V -40 C | 3.24 | 472.2 | 472.6 | 19.7 % | 6.2 % | 6.8 x 10^6 times | 1.8 x 10^7 times | 0 |
+
+No block stopped working or missed a row at any crossing, so no row was added. The decoder
+drives exactly the addressed lines everywhere, and every cell of the read bench settles. The
+closest figure to its bound is the local keeper at sf -40 C, 22.2 % of the read stack against
+25 %. The keepers hold least against leakage at ff 1.0 V 125 C (82 times against 10), the
+slowest read is 3.24 ns at ss 1.0 V -40 C against 6 ns, and the lowest RBL margin is 434.9 mV
+at sf -40 C against 100 mV.
+
+As on the 16-word column, ss_bcs repeats ss_cold_low in every printed digit. The 64-row
+columns are extracted as capacitance at nominal wiring and the periphery's wires are fixed
+capacitors, so the wiring corner reaches nothing in this bench either, and crossing_passives
+stays in signoff/pending.
+
+The decoder bench took about 7.5 CPU-minutes a corner and the read bench about 1 CPU-minute.
