@@ -127,7 +127,10 @@ function64: ctrl64 gds
 	signoff sim signoff/tac8t_64.toml address --corner tt,ss,ff,sf,fs --out build/address64
 
 checkerboard64: ctrl64 gds
-	signoff sim benches/checkerboard64.toml checkerboard --corner tt --out build/checkerboard64
+	for block in 0 1 2 3; do \
+	  signoff sim benches/checkerboard64.toml checkerboard_block$$block --corner tt --out build/checkerboard64/block$$block & \
+	done; \
+	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; exit $$status
 
 # The same testbench and reset test on the six-bit control of tac8t_64
 logic64:

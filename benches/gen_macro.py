@@ -229,8 +229,17 @@ if __name__ == "__main__":
 
     (INC / "macro64_stimulus.inc").write_text(stimulus(cycles64(), addr_bits=6))
     (INC / "macro64_expected.txt").write_text(expected(cycles64()))
-    (INC / "macro64_all_stimulus.inc").write_text(stimulus(cycles64(range(64)), addr_bits=6))
-    (INC / "macro64_all_expected.txt").write_text(expected(cycles64(range(64))))
+    # The whole-array checkerboard runs as four decks of one local block each, side by side,
+    # since one run over all sixty-four words takes about four CPU-hours.
+    deck = (INC.parent / "macro64.sp").read_text()
+    for block in range(4):
+        words = range(16 * block, 16 * block + 16)
+        (INC / f"checker64_block{block}_stimulus.inc").write_text(stimulus(cycles64(words), addr_bits=6))
+        (INC / f"checker64_block{block}_expected.txt").write_text(expected(cycles64(words)))
+        (INC.parent / "checkerboard64" / f"block{block}.sp").write_text(
+            deck.replace("both ends of every local block", f"every word of local block {block}")
+                .replace("macro64_stimulus.inc", f"checker64_block{block}_stimulus.inc")
+                .replace("\n", f"\n{NOTE}", 1))
     (INC / "wake64_stimulus.inc").write_text(stimulus(wake_cycles(), addr_bits=6))
     (INC / "wake64_expected.txt").write_text(expected(wake_cycles()))
     (INC / "address64_stimulus.inc").write_text(stimulus(address64_cycles(), addr_bits=6))

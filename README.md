@@ -205,8 +205,8 @@ and hold sweep at ss, sf, fs and ff, and `make clock` the shortest CLK high and 
 1.0 V -40 C, tt and ff.
 
 For tac8t_64, `make function64` runs its function pattern and its walking address at every
-corner, `make checkerboard64` the checkerboard and its inverse over all sixty-four words at tt (a
-long run, about 4 CPU-hours), `make decoder64` the decoder walk, `make logic64` and `make flow64`
+corner, `make checkerboard64` the checkerboard and its inverse over all sixty-four words at tt (one
+local block a run, four runs side by side of about an hour each), `make decoder64` the decoder walk, `make logic64` and `make flow64`
 the six-bit control's testbench and flow, and `make column64` the 64-row column's bench. The
 results, failures too, are in doc/datasheet.md.
 
