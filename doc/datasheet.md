@@ -450,7 +450,7 @@ function, leakage and power benches hold the whole macro.
 | address_read (own row) | 0 wrong bits | 0 | tt, words 1, 2, 4, 8, 16, 32 against word 0 |
 | decoder_wrong_lines, decoder_extra_lines (own rows) | 0 | 0, 0 | every corner, all sixty-four addresses |
 | setup_read_write (own row) | 0 wrong bits | 0 | every corner, words 0 and 63 |
-| wwl_off_at_precharge (own row) | at most 100 mV | 0.57 mV | ss 1.0 V -40 C, WWL63 |
+| wwl_off_at_precharge (own row) | at most 100 mV | 0.80 mV | ff 1.32 V 125 C, WWL63, worst of every corner |
 | local_keeper_stack (own row) | at most 25 % | 22.2 % | sf 1.0 V -40 C |
 | local_keeper_leak (own row) | at least 10 times | 125 times | ff 1.32 V 125 C |
 | global_keeper_pd (own row) | at most 25 % | 7.2 % | sf 1.0 V -40 C |
@@ -478,7 +478,19 @@ VDD in 0.72 ns at ss -40 C, from PRE_R_N at mid-swing, against the plan's 0.5 ns
 MEN setup covers it, which wake_read and setup_read_write hold at every corner.
 
 The pull-down fault (tests/faults/pd_from_rbl.patch, the local pull-down gated from the local
-bitline in the drawing and the schematic alike) fails rbl_margin of tac8t_64.
+bitline in the drawing and the schematic alike) fails rbl_margin of tac8t_64 at -745.1 mV.
+
+The whole run took 61 minutes on three cores of a loaded machine and 133 CPU-minutes, of which
+the function run at tt takes 32, the read bench 1.3 a run and the leakage bench 10.
+
+### Function outside CI
+
+`make function64` runs the function pattern of the sign-off run at every corner on the whole
+macro (`signoff sim signoff/tac8t_64.toml macro --corner tt,ss,ff,sf,fs`, 2026-12-26; tt from
+the sign-off run): 256 of 256 bits at tt, ss, ff, sf and fs, with no unresolved cell. Each run
+takes about 32 CPU-minutes at tt. Its walking address (`signoff sim signoff/tac8t_64.toml address
+--corner ss,ff,sf,fs`, critical columns, tt from the sign-off run) gives 0 wrong bits at every
+corner.
 
 ### Area
 
