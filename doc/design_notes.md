@@ -524,3 +524,72 @@ which puts on every shared line the gates that a column hangs on it and its extr
 the column, and holds one real cell on the critical row 63. cells/gen_levels.py writes both the
 whole core and this one. The read bench then takes about 1.3 CPU-minutes a run against more than
 five minutes for the whole macro. The function, power and leakage rows run the whole macro.
+
+## Setup and hold of tac8t_64
+
+The sixth design review asked for the ADDR setup of tac8t_64 to be swept again, because its
+decoder adds a stage and four times the predecode load while RWL_EN keeps its fixed delay. We ran
+the fifteen cases of the 16-word sweep on tac8t_64 with `make setup_hold64` (`signoff sim
+benches/setup_hold64.toml setup_hold --corner ss,ff -j 1 --out build/setup_hold64`, which runs
+`python3 -m tac8t.setup_hold --words 64`) on 2026-12-26, at ss 1.0 V -40 C and ff 1.32 V 125 C.
+The run is on the critical-column level, extracted 64-row columns, schematic periphery. Columns 0
+and 15 are extracted 64-row columns and the other fourteen are loads, so only DOUT bits 0 and 15
+and the cells of those two columns are judged.
+
+Word 63, the far row of the block farthest from the global sense, takes the place of word 15.
+The address hold write stores 0x00FF instead of 0x5A5A, because bits 0 and 15 of 0x5A5A equal
+those of word 0 and a lost write would not show. The ranges and final steps are those of the
+16-word sweep (0.16 ns for setup, 0.03 ns for hold). Every setup case runs on bridge set 1 of the
+six-bit control (each pin's longest routed path, the earliest branch of OPEN's tree) and every
+hold case on set 2 (shortest paths, the latest branch):
+
+| Bridge set | MEN, RST_N ss / ff | ADDR, DIN, WEN ss / ff | OPEN ss / ff |
+|---|---|---|---|
+| 1, setup | 1.255 / 0.425 ns | 0.814 / 0.282 ns | 0.397 / 0.153 ns |
+| 2, hold | 0.726 / 0.302 ns | 0.567 / 0.240 ns | 0.404 / 0.155 ns |
+
+A figure below is the smallest offset at which the access was right, in ns before the rising
+edge for setup and after it for hold. -0.50 means that the case passed at the end of the range.
+The 16-word figures are those of the tac8t datasheet, section Setup and hold, the worst case of
+each pin on the drawn core's extraction.
+
+| Case | Pin moved | Bridge set | tac8t_64 ss | tac8t_64 ff | 16-word ss | 16-word ff |
+|---|---|---|---|---|---|---|
+| addr_setup_word0 | ADDR | 1, setup | 0.09 | 0.09 | -0.06 | 0.25 |
+| addr_setup_word63 | ADDR | 1, setup | 0.09 | 0.09 | -0.06 | 0.25 |
+| addr_hold_word0 | ADDR | 2, hold | -0.03 | -0.03 | 0.09 | 0.00 |
+| addr_hold_word63 | ADDR | 2, hold | -0.03 | -0.03 | 0.09 | 0.00 |
+| addr_hold_write | ADDR | 2, hold | -0.03 | -0.03 | 0.09 | 0.00 |
+| din_setup_ones | DIN | 1, setup | 0.09 | 0.09 | -0.06 | 0.09 |
+| din_setup_zeros | DIN | 1, setup | 0.09 | 0.09 | -0.06 | 0.09 |
+| din_hold_ones | DIN | 2, hold | -0.03 | -0.03 | 0.09 | 0.00 |
+| din_hold_zeros | DIN | 2, hold | -0.03 | -0.03 | 0.09 | 0.00 |
+| wen_setup_write | WEN | 1, setup | 0.09 | 0.09 | 0.41 | 0.25 |
+| wen_setup_read | WEN | 1, setup | 0.41 | 0.25 | 0.41 | 0.25 |
+| wen_hold_write | WEN | 2, hold | -0.28 | -0.19 | 0.09 | 0.00 |
+| wen_hold_read | WEN | 2, hold | -0.03 | -0.03 | 0.09 | 0.00 |
+| men_setup_wake | MEN | 1, setup | 2.59 | 1.03 | 2.13 | 0.72 |
+| men_hold_read | MEN | 2, hold | -0.50 | -0.50 | -0.50 | -0.44 |
+
+Every time stated for the 16-word macro also holds for tac8t_64 at ss and ff, and no case failed
+over its whole range. The worst setups are 0.41 ns for WEN (a write turned into a read) and
+2.59 ns for MEN (the wake read), both at ss, against the stated 1.0 and 3.0 ns. The hold of
+ADDR, DIN and WEN is -0.03 ns at both corners against the stated 0.1 ns.
+
+- MEN's wake read moved most, from 2.13 to 2.59 ns at ss and from 0.72 to 1.03 ns at ff. After
+  idle the global bitline must also be restored from VSS (design review R33), and MEN's setup
+  path is 58 ps longer at ss in the six-bit flow. The sweep does not separate the two. The margin
+  to the stated 3.0 ns falls from 0.88 to 0.41 ns at ss, less than three setup steps.
+- ADDR's setup is 0.09 ns at both corners, one step above the 16-word figure at ss and one below
+  it at ff. The extra decoder stage leaves ADDR far inside its stated 1.0 ns.
+- The hold figures are lower than the 16-word ones, which we put down to the level rather than
+  the variant. The 16-word figures were taken on the drawn timing chain, which brings OPEN later
+  (see "OPEN latency of the flow's constraints predates the drawn timing chain"), and the 16-word
+  hold was 0 ns on its schematic periphery. tac8t_64's hold should be swept again once its
+  periphery is drawn.
+- The failing address hold writes stored 0x00FF into word 0 and also cleared bit 15 of word 63,
+  so a late address change writes both words.
+
+sf and fs were not swept. The 16-word sweep found MEN's setup there equal to ss, and there the
+stated times of tac8t_64 rest on the own row setup_read_write, which runs at every corner. The sweep ran 100
+simulations at each corner and took 164 CPU-minutes (89 minutes of wall time on two cores).
