@@ -492,6 +492,28 @@ takes about 32 CPU-minutes at tt. Its walking address (`signoff sim signoff/tac8
 --corner ss,ff,sf,fs`, critical columns, tt from the sign-off run) gives 0 wrong bits at every
 corner.
 
+### Setup and hold
+
+`make setup_hold64` sweeps the cases of the 16-word macro's setup and hold sweep on tac8t_64, with
+words 0 and 63, the setup bridge set (longest pin paths, earliest OPEN branch, latch-to-port
+delays) for the setup cases and the hold set for the hold cases (critical columns, extracted
+64-row columns, schematic periphery, 2026-12-26). Times in ns, setup before the rising edge and
+hold after it, with the last search step 0.16 ns (setup) and 0.03 ns (hold):
+
+| Pin | Setup at ss | Setup at ff | Hold at ss | Hold at ff | Stated |
+|---|---|---|---|---|---|
+| ADDR | 0.09 | 0.09 | -0.03 | -0.03 | 1.0 setup, 0.1 hold |
+| DIN | 0.09 | 0.09 | -0.03 | -0.03 | 1.0 setup, 0.1 hold |
+| WEN | 0.41 | 0.25 | -0.03 | -0.03 | 1.0 setup, 0.1 hold |
+| MEN | 2.59 | 1.03 | below -0.5 | below -0.5 | 3.0 setup, 0 hold |
+
+Every stated time holds. MEN needs 0.47 ns more setup than on the 16-word core at ss, since the
+global bitline is restored after idle as well and MEN's routed path in the six-bit control is
+58 ps longer. The hold times are shorter than the 16-word core's because the periphery of
+tac8t_64 is schematic and its OPEN falls earlier than the drawn chain's; they are swept again when
+its core is drawn. sf and fs were not swept; there the row setup_read_write holds the stated
+setup times.
+
 ### Area
 
 The 64-row column is 6.6 um wide and 207.3 um tall, 21.4 um2 a bit of column against 18.4 um2 for
