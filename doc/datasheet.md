@@ -509,7 +509,7 @@ hold after it, with the last search step 0.16 ns (setup) and 0.03 ns (hold):
 
 Every stated time holds. MEN needs 0.47 ns more setup than on the 16-word core at ss, since the
 global bitline is restored after idle as well and MEN's routed path in the six-bit control is
-58 ps longer. The hold times are shorter than the 16-word core's because the periphery of
+58 ps longer. The hold times are shorter than the 16-word core's, most likely because the periphery of
 tac8t_64 is schematic and its OPEN falls earlier than the drawn chain's; they are swept again when
 its core is drawn. sf and fs were not swept; there the row setup_read_write holds the stated
 setup times.
