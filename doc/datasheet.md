@@ -477,6 +477,12 @@ current only with its gate at about 0.8 VDD. The global precharge restores GRBL 
 VDD in 0.72 ns at ss -40 C, from PRE_R_N at mid-swing, against the plan's 0.5 ns. The 3.0 ns
 MEN setup covers it, which wake_read and setup_read_write hold at every corner.
 
+The four write drivers of a column, enabled together, write word 63 on the 64-cell write
+bitlines in 1.90 ns at ss 1.0 V -40 C and 1.47 ns at sf 1.0 V -40 C, from the rising CLK edge
+to the cell's flip (write timing bench, critical columns; sf -40 C by `signoff sim
+signoff/tac8t_64.toml write_timing --corner sf --at temp=-40`), well inside the 12.5 ns high
+phase.
+
 The pull-down fault (tests/faults/pd_from_rbl.patch, the local pull-down gated from the local
 bitline in the drawing and the schematic alike) fails rbl_margin of tac8t_64 at -745.1 mV.
 
