@@ -498,6 +498,11 @@ takes about 32 CPU-minutes at tt. Its walking address (`signoff sim signoff/tac8
 --corner ss,ff,sf,fs`, critical columns, tt from the sign-off run) gives 0 wrong bits at every
 corner.
 
+`make checkerboard64` writes the checkerboard and its inverse to every word of the whole macro at
+tt and reads each back, in four runs of one local block each (64 cycles a run, 2026-12-26): 512
+of 512 bits in each block, 2048 of 2048 in all, with no unresolved cell. The four runs took 250
+CPU-minutes side by side.
+
 ### Setup and hold
 
 `make setup_hold64` sweeps the cases of the 16-word macro's setup and hold sweep on tac8t_64, with
