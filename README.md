@@ -104,6 +104,9 @@ signoff/tac8t_64.toml` and its benches, 2026-12-26:
 | keeper windows, local and global (own rows) | at most 25 %, at least 10 times | 22.2 %, 125 times; 7.2 %, 717 times | sf -40 C, ff and fs 125 C | schematic devices |
 | six-bit control: logic, reset, flow | 0, 0, no negative slack | 0, 0, 1.063 and 0.360 ns | Icarus, routed | RTL, routed |
 
+Outside CI, `make function64` gave 256 of 256 bits at every corner and `make checkerboard64`
+2048 of 2048 bits over the whole array at tt, both on the whole macro.
+
 Its drawn 64-row column has its own configuration, signoff/tac8t_column64.toml:
 
 | Row | Limit | Figure | Where | Netlist |
