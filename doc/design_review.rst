@@ -282,7 +282,8 @@ covers it. A finding whose part is not built yet says so, and its part stands in
        macro at their one corner, starting from their initial conditions.
      - CPU time of ``signoff run signoff/tac8t_64.toml``, stated in the closing note of the
        issue: a read run takes about 1.3 CPU-minutes, the whole-macro function run at tt 32.
-       The sum is above the plan's budget (see the README's CI section).
+       tac8t_64 took 133 CPU-minutes in the clean-clone CI run, above the plan's budget (see
+       the README's CI section).
    * - R35
      - Once the core is listed with its layout, every macro bench simulates its flat extraction,
        so a fault that rebuilds only the column would leave the core unchanged and pass.

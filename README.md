@@ -226,6 +226,29 @@ row leakage_hot, the crossing of passives against transistors that the capacitan
 extraction cannot show, the undrawn core of tac8t_64, and the 10T variant, which is not built
 yet.
 
+## CI
+
+`.ci/run` installs numpy, pytest and klayout from PyPI where missing, checks that the machine's
+tools and the kit are there, and runs `make test`. The last run on a clean clone of main
+(commit 01cdf5f, empty HOME, 8 cores, 2026-12-26) passed in 56.5 minutes of wall time, every
+configuration with SIGNOFF PASS. Each signoff run prints its own wall and CPU time:
+
+| Configuration | Cores | Wall | CPU |
+|---|---|---|---|
+| pytest | 1 | 0.5 min | 0.5 min |
+| tac8t_column | 5 | 0.6 min | 2.1 min |
+| tac8t_core | 5 | 2.2 min | 6.8 min |
+| tac8t_column64 | 5 | 2.1 min | 5.4 min |
+| tac8t | 5 | 51.0 min | 361.3 min |
+| tac8t_64, beside the four above | 3 | 47.5 min | 133.2 min |
+| Sum | | 56.5 min | about 510 min |
+
+This is above the 30-minute aim and far above the 240 CPU-minutes that it takes on 8 cores. On
+a machine with 2 cores the same run would take about four hours, beyond CI's two-hour limit.
+Most of the time goes into the 16-word macro's benches and faults (the macro bench alone is five
+runs of about 20 CPU-minutes, and three faults rerun the read bench at ten corners each) and into
+tac8t_64's whole-macro function run at tt (32 CPU-minutes).
+
 ## Layout of the repository
 
 | Folder | Contents |
