@@ -329,3 +329,9 @@ covers it. A finding whose part is not built yet says so, and its part stands in
      - Row column64_global_hold_margin at fs and the planted case global_keeper_missing, caught
        there at -610.9 mV (625.8 mV on the unpatched column; at ff the copy still holds 454.7
        mV), ``signoff run signoff/tac8t_column64.toml``, 2026-12-26, extracted 64-row column.
+   * - I23
+     - Pins driven by kit buffers reach d_cosim picoseconds apart; it lost address and data
+       changes, and reads returned the wrong word.
+     - Moderate
+     - The datasheet states the model line and that such pins must arrive together.
+     - No run; the datasheet's statement.

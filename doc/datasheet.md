@@ -160,6 +160,17 @@ With these paths the macro bench writes and reads 512 of 512 bits and reads no w
 reset, after idle or in the walking-address pass, at all five corners (rows function, wake_read
 and address_read, extracted core, sign-off run).
 
+Each deck that simulates the macro defines the control's model as
+`.model tac8t_ctrl_sim d_cosim(simulation="ivlng" sim_args=["<absolute path>/build/rtl/tac8t_ctrl"] delay={ctrl_latch_delay})`,
+with the compiled control from `make ctrl` (tac8t_ctrl64 from `make ctrl64` for tac8t_64);
+`ctrl_latch_delay` and the bridges come with the view's file, cells/tac8t_ctrl_io.spice
+(cells/tac8t_ctrl64_io.spice). The co-simulation holds only while input pins that change
+together reach it together, as from sources of one edge through equal resistances (the benches
+drive every pin with a 100 ps edge through 50 ohm). With the pins driven by kit buffers, whose
+rising and falling edges differ by a few picoseconds, it failed: d_cosim lost address and data
+changes, and reads returned the wrong word. Whether a change is lost depends on where the time
+steps fall, so a deck that reads right once does not show that its drivers are safe.
+
 ## Control logic
 
 | Figure | Value | Limit |
@@ -249,8 +260,10 @@ real bit-fail rate is set by defects and by tails that the normal model does not
 
 Extracted core in the macro, and the routed control on the kit's standard-cell SPICE in the
 leakage bench. The leakage is the worse of all ones and all zeros, with MEN low and CLK held low,
-averaged over the last 2 us of a 6 us hold. The power is the supply power with reads and writes
-alternating at 40 MHz. Figures from the sign-off run.
+averaged over the last 2 us of a 6 us hold. The power is the supply power at 40 MHz with six
+words written and read back in turn, each write flipping every bitline pair and each read
+returning eight ones. A pattern that moves more address bits or reads more ones draws more.
+Figures from the sign-off run.
 
 | Corner | Supply | Temperature | Standby leakage a bit | Power at 40 MHz |
 |---|---|---|---|---|
