@@ -230,24 +230,29 @@ yet.
 
 `.ci/run` installs numpy, pytest and klayout from PyPI where missing, checks that the machine's
 tools and the kit are there, and runs `make test`. The last run on a clean clone of main
-(commit 01cdf5f, empty HOME, 8 cores, 2026-12-26) passed in 56.5 minutes of wall time, every
-configuration with SIGNOFF PASS. Each signoff run prints its own wall and CPU time:
+(commit 12d9d9d, beside ../shared so that each lock is compared, empty HOME, CI=true, 8 cores,
+2026-12-26) passed in 91.5 minutes of wall time, every configuration with SIGNOFF PASS. Each
+signoff run prints its own wall time and the user and system time of its processes (CPU below):
 
 | Configuration | Cores | Wall | CPU |
 |---|---|---|---|
-| pytest | 1 | 0.5 min | 0.5 min |
-| tac8t_column | 5 | 0.6 min | 2.1 min |
-| tac8t_core | 5 | 2.2 min | 6.8 min |
-| tac8t_column64 | 5 | 2.1 min | 5.4 min |
-| tac8t | 5 | 51.0 min | 361.3 min |
-| tac8t_64, beside the four above | 3 | 47.5 min | 133.2 min |
-| Sum | | 56.5 min | about 510 min |
+| pytest | 1 | 0.8 min | not timed apart |
+| tac8t_column | 5 | 1.0 min | 3.7 min |
+| tac8t_core | 5 | 3.6 min | 11.1 min |
+| tac8t_column64 | 5 | 4.9 min | 12.5 min |
+| tac8t | 5 | 81.2 min | 602.9 min |
+| tac8t_64, beside the four above | 3 | 79.2 min | 227.6 min |
+| Sum | | 91.5 min | about 858 min |
 
-This is above the 30-minute aim and far above the 240 CPU-minutes that it takes on 8 cores. On
-a machine with 2 cores the same run would take about four hours, beyond CI's two-hour limit.
-Most of the time goes into the 16-word macro's benches and faults (the macro bench alone is five
-runs of about 20 CPU-minutes, and three faults rerun the read bench at ten corners each) and into
-tac8t_64's whole-macro function run at tt (32 CPU-minutes).
+The CPU sum is more than 8 cores can give in 91.5 minutes (about 732 CPU-minutes), so the
+printed user time overstates the work; the cause was not looked into. The same commit run on an
+earlier clean clone in /tmp took 85.9 minutes, and commit 01cdf5f, with the same benches, 56.5
+minutes with about 510 CPU-minutes. Either way this is far above the 30-minute aim and the 240
+CPU-minutes that it takes on 8 cores, and on a machine with 2 cores the run would take several
+hours, beyond CI's two-hour limit. Most of the time goes into the 16-word macro's benches and
+faults (the macro bench alone is five runs of 32 to 37 minutes of wall time each in this run,
+and three faults rerun the read bench at ten corners each) and into tac8t_64's whole-macro
+function run at tt, the slowest single bench (59 minutes of wall time in this run).
 
 ## Layout of the repository
 
